@@ -1,0 +1,41 @@
+# ganocap: simulation, tests and sign-off
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac noise dc step power stab startup range bias buffer mirror
+CORNER ?= tt
+
+.PHONY: all sim test check signoff $(addprefix sim-,$(BENCHES))
+
+all: check
+
+# every bench at one corner, then the figures of each
+sim: $(addprefix sim-,$(BENCHES))
+	@echo
+	@echo "| bench | corner | figures |"
+	@echo "|---|---|---|"
+	@for bench in $(BENCHES); do \
+	  sed -n 's/^\([a-z_0-9]*\) $(CORNER)[^:]*: \(.*\)/| \1 | $(CORNER) | \2 |/p' build/sim/$$bench.$(CORNER).txt; \
+	done
+
+sim-%:
+	@mkdir -p build/sim
+	$(SIGNOFF) sim signoff/ganocap.toml $* --corner $(CORNER) > build/sim/$*.$(CORNER).txt 2>&1 \
+	  || { cat build/sim/$*.$(CORNER).txt; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the sign-off of every configuration; its last line is the verdict
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+check: test signoff
+
+# measurement test cases are generated, never edited
+cases:
+	$(PYTHON) tests/cases/make_cases.py

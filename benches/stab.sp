@@ -1,0 +1,68 @@
+ganocap stab: every loop broken in place, one copy of the multiplier a loop
+
+* The loop closes at DC through 1 GH and opens above a few mHz, where 1 F drives the
+* feedback input from the test source. Each break is at a gate, so it loads nothing.
+vsup vdd 0 {vdd}
+vref ref 0 dc {vref}
+vtest test 0 dc 0 ac 1
+
+* X1 loop
+ibias1 vdd ib1 10u
+rbias1 vdd ib1 20meg
+xrs1 ref p1 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
+cload1 p1 0 2p
+xd1 vdd 0 ib1 p1 c1 c1 x1 fb1 x2_1 x2_1 w2_1 w2_1 ganocap_core
+lbreak1 x1 fb1 1g
+cbreak1 fb1 test 1
+
+* X2 loop
+ibias2 vdd ib2 10u
+rbias2 vdd ib2 20meg
+xrs2 ref p2 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
+cload2 p2 0 2p
+xd2 vdd 0 ib2 p2 c2 c2 x1_2 x1_2 x2 fb2 w2_2 w2_2 ganocap_core
+lbreak2 x2 fb2 1g
+cbreak2 fb2 test 1
+
+* W2 loop
+ibias3 vdd ib3 10u
+rbias3 vdd ib3 20meg
+xrs3 ref p3 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
+cload3 p3 0 2p
+xd3 vdd 0 ib3 p3 c3 c3 x1_3 x1_3 x2_3 x2_3 w2 fb3 ganocap_core
+lbreak3 w2 fb3 1g
+cbreak3 fb3 test 1
+
+* filter loop, broken at U1's Y input
+ibias4 vdd ib4 10u
+rbias4 vdd ib4 20meg
+xrs4 ref p4 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
+cload4 p4 0 2p
+xd4 vdd 0 ib4 p4 c4 y4 x1_4 x1_4 x2_4 x2_4 w2_4 w2_4 ganocap_core
+lbreak4 c4 y4 1g
+cbreak4 y4 test 1
+
+.nodeset v(c1)=1.35 v(c2)=1.35 v(c3)=1.35 v(c4)=1.35
+.option itl1=1000
+
+.include cells/cfoa_output.spice
+.include cells/cfoa.spice
+.include cells/ganocap.spice
+
+.control
+op
+let gap = 1000*max(max(abs(v(c1) - v(p1)), abs(v(c2) - v(p2))), max(abs(v(c3) - v(p3)), abs(v(c4) - v(p4))))
+echo "c_gap_mv = $&gap"
+ac dec 50 10 100meg
+set wr_singlescale
+set wr_vecnames
+let t = -v(x1)/v(fb1)
+wrdata stab_x1.txt t
+let t = -v(x2)/v(fb2)
+wrdata stab_x2.txt t
+let t = -v(w2)/v(fb3)
+wrdata stab_w2.txt t
+let t = -v(c4)/v(y4)
+wrdata stab_filter.txt t
+.endc
+.end

@@ -1,0 +1,91 @@
+* class-AB unity-gain buffer, y to x
+.subckt cfoa_input vdd vss y x fb gp gn ib
++ wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10
++ iq=2 itail=2 kab=1 lab=4 wi=20 li=4 wc=16 lcas=500
+
+* bias from the 1 uA sink on ib
+* L=8 on every mirror for matching
+xmpb1 ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
+xmpb2 ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
+xrpc ib pcas vss sky130_fd_pr__res_high_po w=0.35 l={lcas}
+xmnpc pcas nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
+xmpnc ncas ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
+xrnc ncas nb vss sky130_fd_pr__res_high_po w=0.35 l={lcas}
+xmnb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
+
+* input pair in its own well
+xmt tail ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={8*itail} l=8 ad={8*itail*0.29} as={8*itail*0.29} pd={2*(8*itail+0.29)} ps={2*(8*itail+0.29)}
+* large area: offset and flicker
+xmi1 f1 fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w={wi} l={li} ad={wi*0.29} as={wi*0.29} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
+xmi2 f2 y tail tail sky130_fd_pr__pfet_g5v0d10v5 w={wi} l={li} ad={wi*0.29} as={wi*0.29} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
+
+* folding sinks and cascodes
+xmn1 f1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={4*itail+4*iq*kab} l=8 ad={(4*itail+4*iq*kab)*0.29} as={(4*itail+4*iq*kab)*0.29} pd={2*(4*itail+4*iq*kab+0.29)} ps={2*(4*itail+4*iq*kab+0.29)}
+xmn2 f2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={4*itail+4*iq*kab} l=8 ad={(4*itail+4*iq*kab)*0.29} as={(4*itail+4*iq*kab)*0.29} pd={2*(4*itail+4*iq*kab+0.29)} ps={2*(4*itail+4*iq*kab+0.29)}
+xmn3 d1 ncas f1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
+xmn4 gn ncas f2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
+
+* cascoded top mirror
+xmp3 pl d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*iq*kab} l=8 ad={4*iq*kab*0.29} as={4*iq*kab*0.29} pd={2*(4*iq*kab+0.29)} ps={2*(4*iq*kab+0.29)}
+xmp4 pt d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*iq*kab} l=8 ad={4*iq*kab*0.29} as={4*iq*kab*0.29} pd={2*(4*iq*kab+0.29)} ps={2*(4*iq*kab+0.29)}
+xmp5 d1 pcas pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
+xmp6 gp pcas pt vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
+
+* floating class-AB control
+* lab=4 at least: xmcp sees about 2 V from gp to gn, and at L=2 its impact ionization current
+* at ff shunts gp and gn, which took the open-loop gain down to 26 dB.
+xmcp gn pab gp vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*kab} l={lab} ad={4*kab*0.29} as={4*kab*0.29} pd={2*(4*kab+0.29)} ps={2*(4*kab+0.29)}
+xmcn gp nab gn vss sky130_fd_pr__nfet_g5v0d10v5 w={4*kab} l={lab} ad={4*kab*0.29} as={4*kab*0.29} pd={2*(4*kab+0.29)} ps={2*(4*kab+0.29)}
+
+* pmos stack, a quarter of the output device
+* Four copies of xrp in series rather than one long resistor, so the heads scale too.
+xrsp1 vdd rp1 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
+xrsp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
+xrsp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
+xrsp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
+xmpd1 pk pk rp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp/4} l={lp} ad={wp/4*0.29} as={wp/4*0.29} pd={2*(wp/4+0.29)} ps={2*(wp/4+0.29)}
+xmpd2 pab pab pk vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l={lab} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
+xmns pab nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={2*iq} l=8 ad={2*iq*0.29} as={2*iq*0.29} pd={2*(2*iq+0.29)} ps={2*(2*iq+0.29)}
+
+* nmos stack, a quarter of the output device
+xmps nab ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*iq} l=8 ad={2*iq*0.29} as={2*iq*0.29} pd={2*(2*iq+0.29)} ps={2*(2*iq+0.29)}
+xmnd2 nab nab nk vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l={lab} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
+xmnd1 nk nk rn4 vss sky130_fd_pr__nfet_g5v0d10v5 w={wn/4} l={lnn} ad={wn/4*0.29} as={wn/4*0.29} pd={2*(wn/4+0.29)} ps={2*(wn/4+0.29)}
+xrsn4 rn4 rn3 vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
+xrsn3 rn3 rn2 vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
+xrsn2 rn2 rn1 vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
+xrsn1 rn1 vss vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
+
+* output pair
+xrp vdd sp vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
+xmp x gp sp vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xrn sn vss vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
+xmn x gn sn vss sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={lnn} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+
+* cascoded miller compensation
+* The caps return to the folding and mirror nodes to avoid the right-half-plane zero of X2, whose
+* degenerated output pair has only about 2 uS.
+xcmp x pt sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}
+xcmn x f2 sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}
+
+* wire load
+cw1 y vss 3f
+cw2 x vss 5f
+cw3 fb vss 3f
+cw4 gp vss 3f
+cw5 gn vss 3f
+cw6 ib vss 3f
+cw7 pcas vss 2f
+cw8 ncas vss 2f
+cw9 nb vss 2f
+cw10 tail vss 3f
+cw11 f1 vss 2f
+cw12 f2 vss 2f
+cw13 d1 vss 2f
+cw14 pl vss 2f
+cw15 pt vss 2f
+cw16 pab vss 2f
+cw17 nab vss 2f
+cw18 sp vss 2f
+cw19 sn vss 2f
+.ends cfoa_input

@@ -1,0 +1,1 @@
+"""Measurements for the ganocap benches, run as signoff post scripts."""

@@ -1,0 +1,171 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import impedance, noise, post, step, worst
+from meas.wrdata import MeasurementError, read
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+# phase extractor
+
+def test_ideal_capacitor_is_minus_90_and_k_50():
+    freq, vectors = read(CASES / "ac_ideal_1n.txt", ["zin", "zc1"])
+    low, high = impedance.phase_range(freq, vectors["zin"], 2e3, 100e3)
+    assert low == pytest.approx(-90, abs=1e-3)
+    assert high == pytest.approx(-90, abs=1e-3)
+    k = impedance.capacitance(freq, vectors["zin"], 10e3) / impedance.capacitance(freq, vectors["zc1"], 10e3)
+    assert k == pytest.approx(50, rel=1e-4)
+
+
+def test_parallel_loss_lifts_phase_at_low_frequency():
+    freq, vectors = read(CASES / "ac_1n_1m6.txt", ["zin"])
+    low, high = impedance.phase_range(freq, vectors["zin"], 2e3, 100e3)
+    # phase of 1 nF || 1.6 MOhm is -90 + atan(1 / (omega R C))
+    assert high == pytest.approx(-90 + math.degrees(math.atan(1 / (2 * math.pi * 2e3 * 1.6e6 * 1e-9))), abs=0.02)
+    assert high == pytest.approx(-87.15, abs=0.02)
+    assert low == pytest.approx(-90 + math.degrees(math.atan(1 / (2 * math.pi * 100e3 * 1.6e-3))), abs=0.02)
+    assert impedance.capacitance(freq, vectors["zin"], 10e3) == pytest.approx(1e-9, rel=1e-4)
+
+
+def test_reversed_sign_reads_plus_90():
+    freq, vectors = read(CASES / "ac_reversed.txt", ["zin"])
+    low, high = impedance.phase_range(freq, vectors["zin"], 2e3, 100e3)
+    assert low == pytest.approx(90, abs=1e-3)
+    assert high == pytest.approx(90, abs=1e-3)
+    assert impedance.capacitance(freq, vectors["zin"], 10e3) == pytest.approx(-1e-9, rel=1e-4)
+
+
+def test_band_outside_sweep_fails():
+    freq, vectors = read(CASES / "ac_ideal_1n.txt", ["zin"])
+    with pytest.raises(MeasurementError):
+        impedance.phase_range(freq, vectors["zin"], 10, 100e3)
+
+
+# noise integrator
+
+def test_white_density_integrates_to_root_bandwidth():
+    freq, vectors = read(CASES / "noise_white.txt", ["onoise_spectrum"])
+    rms = noise.integrate(freq, vectors["onoise_spectrum"], 10, 200e3)
+    assert rms == pytest.approx(100e-9 * math.sqrt(200e3 - 10), rel=1e-6)
+    assert noise.spot(freq, vectors["onoise_spectrum"], 1e3) == pytest.approx(100e-9, rel=1e-9)
+
+
+def test_noise_band_outside_sweep_fails():
+    freq, vectors = read(CASES / "noise_white.txt", ["onoise_spectrum"])
+    with pytest.raises(MeasurementError):
+        noise.integrate(freq, vectors["onoise_spectrum"], 0.1, 200e3)
+
+
+def test_noise_groups_split_the_total(tmp_path, capsys):
+    (tmp_path / "noise.txt").write_text((CASES / "noise_groups.txt").read_text())
+    post.noise_bench(tmp_path)
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    band = math.sqrt(200e3 - 10)
+    assert figures["vn_rms_uv"] == pytest.approx(50e-3 * band, rel=1e-5)
+    assert figures["vn_z2_uv"] == pytest.approx(30e-3 * band, rel=1e-5)
+    assert figures["vn_r2_uv"] == pytest.approx(40e-3 * band, rel=1e-5)
+    assert figures["vn_x2_uv"] == 0
+
+
+# worst-case picker
+
+@pytest.mark.parametrize("runs", [[("a", 3.0), ("b", 7.0)], [("b", 7.0), ("a", 3.0)]])
+def test_worst_picks_largest_for_max(runs):
+    assert worst.worst(runs, "max") == ("b", 7.0)
+
+
+@pytest.mark.parametrize("runs", [[("a", 3.0), ("b", 7.0)], [("b", 7.0), ("a", 3.0)]])
+def test_worst_picks_smallest_for_min(runs):
+    assert worst.worst(runs, "min") == ("a", 3.0)
+
+
+def test_worst_refuses_a_missing_run():
+    with pytest.raises(MeasurementError):
+        worst.worst([("a", 3.0), ("b", float("nan"))], "max")
+    with pytest.raises(MeasurementError):
+        worst.worst([], "min")
+
+
+# k_tran extractor
+
+def test_k_tran_counts_capacitive_charge_only():
+    time, vectors = read(CASES / "step_1n_1m6.txt", ["vplate", "iplate"])
+    k = step.k_tran(time, vectors["vplate"], vectors["iplate"], (5e-6, 20e-6), (500e-6, 519e-6), 20e-12)
+    assert k == pytest.approx(50, rel=0.01)
+
+
+def test_plain_charge_would_miss_by_more_than_one_percent():
+    # the same window without the conductance taken off: the case the extractor must not fall into
+    time, vectors = read(CASES / "step_1n_1m6.txt", ["vplate", "iplate"])
+    final = step.level(time, vectors["iplate"], 500e-6, 519e-6)
+    span = (time >= 20e-6) & (time <= 500e-6)
+    charge = np.trapezoid(vectors["iplate"][span] - final, time[span])
+    swing = step.level(time, vectors["vplate"], 500e-6, 519e-6) - step.level(time, vectors["vplate"], 5e-6, 20e-6)
+    assert abs(charge / swing / 20e-12 - 50) > 0.5
+
+
+def test_step_figures_from_post_script(tmp_path, capsys):
+    (tmp_path / "step.txt").write_text((CASES / "step_1n_1m6.txt").read_text())
+    (tmp_path / "c1.txt").write_text((CASES / "c1_20p.txt").read_text())
+    post.step_bench(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["k_tran"]) == pytest.approx(50, rel=0.01)
+    assert float(figures["overshoot_pct"]) == 0
+    # tau = 1 nF x (20 kOhm || 1.6 MOhm), 0.1% in ln(1000) tau after the edge
+    tau = 1e-9 * 20e3 * 1.6e6 / (20e3 + 1.6e6)
+    assert float(figures["settle_us"]) == pytest.approx((math.log(1000) * tau + 0.5e-6) * 1e6, rel=0.03)
+
+
+# loop margin
+
+def test_two_pole_phase_margin():
+    freq, vectors = read(CASES / "loop_two_pole.txt", ["t"])
+    crossing = 786e3  # |T| = 1 of 1000 / ((1 + jf/1k)(1 + jf/1M))
+    expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))
+    assert post.phase_margin(freq, vectors["t"]) == pytest.approx(expected, abs=0.5)
+
+
+def test_least_margin_of_two_crossings():
+    # rises through unity at 1 kHz with about +90 degrees, falls through it near 300 kHz
+    def gain(freq):
+        s = 2j * np.pi * freq
+        return (s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 1e5)) ** 3 * 1.001
+
+    fine = np.logspace(2, 7, 2_000_001)
+    magnitude = np.abs(gain(fine))
+    crossings = np.nonzero(np.diff(np.sign(magnitude - 1)))[0]
+    assert crossings.size == 2
+    expected = min(180 - abs(np.degrees(np.angle(gain(fine[k])))) for k in crossings)
+    coarse = np.logspace(2, 7, 251)
+    assert post.phase_margin(coarse, gain(coarse)) == pytest.approx(expected, abs=0.3)
+    assert expected < 60
+
+
+# missing and garbled input
+
+@pytest.mark.parametrize("name", ["garbled_number.txt", "garbled_ragged.txt", "no_such_table.txt"])
+def test_bad_table_fails(name):
+    with pytest.raises(MeasurementError):
+        read(CASES / name)
+
+
+def test_missing_vector_fails():
+    with pytest.raises(MeasurementError):
+        read(CASES / "noise_white.txt", ["zin"])
+
+
+@pytest.mark.parametrize("bench", ["ac", "noise", "step", "stab", "startup"])
+def test_post_script_fails_on_empty_folder(bench, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "meas.post", bench], cwd=ROOT,
+                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VREF": "1.35", "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""

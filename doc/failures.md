@@ -1,0 +1,61 @@
+# Design failures
+
+Each entry is a case where a block or the multiplier stopped working or missed its figure
+while it was being designed, with the cause and the fix. Figures come from `signoff sim`
+runs of the named bench at the named corner.
+
+## Bias block (gcm_bias)
+
+**Clamp threshold at the ss_cold ceiling.** With the clamp's sense PMOS at W=0.42 L=1.75 the
+clamp started at 1.666 V at ss_cold (`bias`), against a ceiling of 1.672 V where the
+PMOS-input buffers run out of range. The sense device's Vsg excess over a 1 uA reference
+shrinks in the cold because the weak-inversion slope scales with kT/q. Lengthening the sense
+device to L=2.25 raised its current density and put the threshold at 1.637 V.
+
+**Leakage read as simulator noise.** The first leakage figures (0.9 pA at 1.2 V at tt) came
+from the default gmin and abstol, not from the devices. The `bias` bench now tightens both
+for the two leakage operating points only. The real figure is 0.15 pA at 85 C.
+
+## Input and output buffers (cfoa_input, cfoa_output)
+
+**X2 unstable.** With Miller caps returned to the cascode nodes and only 0.2 uA in the
+output branch, the cascodes' 1/gm times Cm made a pole below the crossover, and X2 had
+-10 degrees of margin (`buffer_loop`, tt). Three times the branch current (kab=3), L=2 on the
+output pair and 24 um caps give 53 to 59 degrees at every corner.
+
+**Open-loop gain collapse at ff.** At ff the DC loop gain of X1 and W2 fell to 26 and 17 dB.
+Impact ionization in the class-AB control PMOS, which sees about 2 V from gp to gn, drew 44 nA
+at L=2 and shunted the output branch. L=4 on the class-AB pair and its stack copies restores
+69 dB.
+
+**X2 quiescent current off its target.** With quarter-size stack copies at W=1 the stack-to-
+output ratio is not exact, and the X2 output pair ran at up to 0.49 uA for a 0.4 uA target.
+iq = 0.3 gives 0.30 to 0.49 uA over the four corners.
+
+## Z mirror (cfoa_mirror)
+
+**Parameter named ln.** ngspice reads `ln` in an expression as its logarithm, so `l={ln}`
+stopped the run. The NMOS length parameter is `lnn` in every cell.
+
+**NMOS copy near triode at ss_hot.** The copy's drain was set by an NMOS diode's Vgs, and at
+ss_hot its Vds - Vdsat fell to 19 mV and the Z2 gain to 0.946 (`mirror`). The copy drains are
+now set by res_high_po drops that track the degeneration drop over the resistor corners, and
+the gain is 0.993 to 1.001.
+
+**PMOS cascode in triode at ss_cold.** With a diode-set drain the PMOS cascode had -0.3 mV of
+headroom at z = 1.8 V. The same resistor-set bias gives 190 mV.
+
+**Impact ionization in the PMOS cascode at ff_hot.** At 3.6 V the cascode sat at 1.37 V and
+its impact-ionization current gave 52 MOhm at z and -5.4 nA of offset. A lower copy drain
+(vdd - 1.0 V) gives 76 MOhm and -2.65 nA.
+
+## Multiplier (ganocap)
+
+**Rx1 of 1.4 kOhm.** The first Rx1 was a res_high_po of w=0.35 l=0.5, whose two heads alone
+are about 1.4 kOhm. The phase at 100 kHz read -46 degrees (`ac`, tt). Rx1 is now w=5.73.
+
+**X2's Miller current in C1.** Z2 copies the whole X2 output current, and that includes the
+current of X2's Miller caps (2 x 1.15 pF), which follow c. C1 then charged 2 Cm too fast and
+K read 46.3 at tt (`ac`), with k_tran 45.6 (`step`). Smaller caps raise K but take X2's margin
+to 20 degrees. Two caps of the same size from c to vss now take that current back, and K reads
+52.3 to 52.5 at every corner.
