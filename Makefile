@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise dc step power stab startup range bias buffer mirror
+BENCHES := ac noise dc step power stab startup range bias buffer buffer_loop mirror mirror_z1
 CORNER ?= tt
 
 .PHONY: all sim test check signoff $(addprefix sim-,$(BENCHES))
@@ -13,10 +13,10 @@ all: check
 # every bench at one corner, then the figures of each
 sim: $(addprefix sim-,$(BENCHES))
 	@echo
-	@echo "| bench | corner | figures |"
+	@echo "| bench | run | figures |"
 	@echo "|---|---|---|"
 	@for bench in $(BENCHES); do \
-	  sed -n 's/^\([a-z_0-9]*\) $(CORNER)[^:]*: \(.*\)/| \1 | $(CORNER) | \2 |/p' build/sim/$$bench.$(CORNER).txt; \
+	  sed -n 's/^\([a-z_0-9]*\) \($(CORNER)[^:]*\): \(.*\)/| \1 | \2 | \3 |/p' build/sim/$$bench.$(CORNER).txt; \
 	done
 
 sim-%:
