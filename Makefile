@@ -29,6 +29,8 @@ test:
 
 # the sign-off of every configuration; its last line is the verdict
 signoff:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -17,9 +17,9 @@ xdut vdd 0 ibias plate ganocap
 .include cells/ganocap.spice
 
 .control
-* output pairs of X1, X2 and W2, then the copies and cascodes of Z1 and Z2
-set pdevices = ( xu1.xin.xmp xu2.xin.xmp xu2.xout.xbuffer.xmp xu1.xz.xmp xu1.xz.xmkp xu2.xz.xmp xu2.xz.xmkp )
-set ndevices = ( xu1.xin.xmn xu2.xin.xmn xu2.xout.xbuffer.xmn xu1.xz.xmn xu1.xz.xmkn xu2.xz.xmn xu2.xz.xmkn )
+* output pairs and cascodes of X1, X2 and W2, then the same of Z1 and Z2
+set pdevices = ( xu1.xin.xmp xu1.xin.xmkp xu2.xin.xmp xu2.xin.xmkp xu2.xout.xbuffer.xmp xu2.xout.xbuffer.xmkp xu1.xz.xmp xu1.xz.xmkp xu2.xz.xmp xu2.xz.xmkp )
+set ndevices = ( xu1.xin.xmn xu1.xin.xmkn xu2.xin.xmn xu2.xin.xmkn xu2.xout.xbuffer.xmn xu2.xout.xbuffer.xmkn xu1.xz.xmn xu1.xz.xmkn xu2.xz.xmn xu2.xz.xmkn )
 foreach dev $pdevices
   save @m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 end

@@ -1,17 +1,17 @@
 * class-AB unity-gain buffer, y to x
-.subckt cfoa_input vdd vss y x fb gp gn ib
-+ wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10
-+ iq=2 itail=2 kab=1 lab=4 wi=20 li=4 wc=16 lcas=500
+.subckt cfoa_input vdd vss y x fb gp gn vcp vcn ib
++ wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 wkp=40 lkp=1 wkn=40 lkn=1
++ iq=2 itail=2 kab=1 lab=4 wi=20 li=4 wc=16 lcas=500 lsink=8 ltop=8
 
 * bias from the 1 uA sink on ib
-* L=8 on every mirror for matching
+* L=8 or more on every mirror for matching
 xmpb1 ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
 xmpb2 ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
 xrpc ib pcas vss sky130_fd_pr__res_high_po w=0.35 l={lcas}
-xmnpc pcas nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
+xmnpc pcas nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l={lsink} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
 xmpnc ncas ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
 xrnc ncas nb vss sky130_fd_pr__res_high_po w=0.35 l={lcas}
-xmnb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
+xmnb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l={lsink} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
 
 * input pair in its own well
 xmt tail ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={8*itail} l=8 ad={8*itail*0.29} as={8*itail*0.29} pd={2*(8*itail+0.29)} ps={2*(8*itail+0.29)}
@@ -20,14 +20,16 @@ xmi1 f1 fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w={wi} l={li} ad={wi*0.29} as=
 xmi2 f2 y tail tail sky130_fd_pr__pfet_g5v0d10v5 w={wi} l={li} ad={wi*0.29} as={wi*0.29} pd={2*(wi+0.29)} ps={2*(wi+0.29)}
 
 * folding sinks and cascodes
-xmn1 f1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={4*itail+4*iq*kab} l=8 ad={(4*itail+4*iq*kab)*0.29} as={(4*itail+4*iq*kab)*0.29} pd={2*(4*itail+4*iq*kab+0.29)} ps={2*(4*itail+4*iq*kab+0.29)}
-xmn2 f2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={4*itail+4*iq*kab} l=8 ad={(4*itail+4*iq*kab)*0.29} as={(4*itail+4*iq*kab)*0.29} pd={2*(4*itail+4*iq*kab+0.29)} ps={2*(4*itail+4*iq*kab+0.29)}
+* lsink up to 20: the sinks set most of the offset and the white noise of the buffer
+xmn1 f1 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={4*itail+4*iq*kab} l={lsink} ad={(4*itail+4*iq*kab)*0.29} as={(4*itail+4*iq*kab)*0.29} pd={2*(4*itail+4*iq*kab+0.29)} ps={2*(4*itail+4*iq*kab+0.29)}
+xmn2 f2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={4*itail+4*iq*kab} l={lsink} ad={(4*itail+4*iq*kab)*0.29} as={(4*itail+4*iq*kab)*0.29} pd={2*(4*itail+4*iq*kab+0.29)} ps={2*(4*itail+4*iq*kab+0.29)}
 xmn3 d1 ncas f1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
 xmn4 gn ncas f2 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
 
 * cascoded top mirror
-xmp3 pl d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*iq*kab} l=8 ad={4*iq*kab*0.29} as={4*iq*kab*0.29} pd={2*(4*iq*kab+0.29)} ps={2*(4*iq*kab+0.29)}
-xmp4 pt d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*iq*kab} l=8 ad={4*iq*kab*0.29} as={4*iq*kab*0.29} pd={2*(4*iq*kab+0.29)} ps={2*(4*iq*kab+0.29)}
+* ltop above 12 costs X2 too much phase margin through the pole at d1
+xmp3 pl d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*iq*kab} l={ltop} ad={4*iq*kab*0.29} as={4*iq*kab*0.29} pd={2*(4*iq*kab+0.29)} ps={2*(4*iq*kab+0.29)}
+xmp4 pt d1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*iq*kab} l={ltop} ad={4*iq*kab*0.29} as={4*iq*kab*0.29} pd={2*(4*iq*kab+0.29)} ps={2*(4*iq*kab+0.29)}
 xmp5 d1 pcas pl vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
 xmp6 gp pcas pt vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
 
@@ -45,7 +47,7 @@ xrsp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
 xrsp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
 xmpd1 pk pk rp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp/4} l={lp} ad={wp/4*0.29} as={wp/4*0.29} pd={2*(wp/4+0.29)} ps={2*(wp/4+0.29)}
 xmpd2 pab pab pk vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l={lab} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
-xmns pab nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={2*iq} l=8 ad={2*iq*0.29} as={2*iq*0.29} pd={2*(2*iq+0.29)} ps={2*(2*iq+0.29)}
+xmns pab nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={2*iq} l={lsink} ad={2*iq*0.29} as={2*iq*0.29} pd={2*(2*iq+0.29)} ps={2*(2*iq+0.29)}
 
 * nmos stack, a quarter of the output device
 xmps nab ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*iq} l=8 ad={2*iq*0.29} as={2*iq*0.29} pd={2*(2*iq+0.29)} ps={2*(2*iq+0.29)}
@@ -56,11 +58,16 @@ xrsn3 rn3 rn2 vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
 xrsn2 rn2 rn1 vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
 xrsn1 rn1 vss vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
 
-* output pair
+* output pair and cascodes
+* The cascodes take the Z mirror's gate voltages and its sizes, so the output pair sees the
+* same Vds as its copies there. Driving x directly puts about 2 V on the PMOS at ff_hot, and
+* its impact ionization and output conductance are then not copied.
 xrp vdd sp vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
-xmp x gp sp vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmp dp gp sp vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xmkp x vcp dp vdd sky130_fd_pr__pfet_g5v0d10v5 w={wkp} l={lkp} ad={wkp*0.29} as={wkp*0.29} pd={2*(wkp+0.29)} ps={2*(wkp+0.29)}
 xrn sn vss vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
-xmn x gn sn vss sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={lnn} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmn dn gn sn vss sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={lnn} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmkn x vcn dn vss sky130_fd_pr__nfet_g5v0d10v5 w={wkn} l={lkn} ad={wkn*0.29} as={wkn*0.29} pd={2*(wkn+0.29)} ps={2*(wkn+0.29)}
 
 * cascoded miller compensation
 * The caps return to the folding and mirror nodes to avoid the right-half-plane zero of X2, whose
@@ -88,4 +95,8 @@ cw16 pab vss 2f
 cw17 nab vss 2f
 cw18 sp vss 2f
 cw19 sn vss 2f
+cw20 dp vss 2f
+cw21 dn vss 2f
+cw22 vcp vss 3f
+cw23 vcn vss 3f
 .ends cfoa_input

@@ -1,6 +1,6 @@
 * cfoa_mirror: cascoded 1:1 copy of the CFOA output pair into z
 
-.subckt cfoa_mirror vdd vss gp gn z ib
+.subckt cfoa_mirror vdd vss gp gn vcp vcn z ib
 + wp=4 lp=2 wn=4 lnn=2 lrp=1000 lrn=1000 wkp=4 lkp=2 wkn=8 lkn=1 lbp=1075 lbn=520
 
 * pmos copy and cascode
@@ -35,6 +35,7 @@ xmbn vcn vcn nb vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1
 xrbn nb vss vss sky130_fd_pr__res_high_po w=0.35 l={lbn}
 
 * pmos cascode bias
+* vcp and vcn also bias the cascodes of the X stage, which must match these.
 * W=16: twice xmbn, so 1 uA here
 xmbs vcp vcn nb vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1
 + ad=4.64 as=4.64 pd=32.58 ps=32.58

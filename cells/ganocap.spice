@@ -12,7 +12,8 @@ xrx1 x1 plate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * U2, capacitor CFOA: X2 and W2 follow c, Z2 charges C1 with 1/K of the current
 xu2 vdd vss c x2 fbx2 c w2 fbw2 ibx2 ibm2 ibw2 cfoa
-+ wp=4 lp=2 wn=4 lnn=2 lrp=1000 lrn=1000 iq=0.3 kab=3 wc=24 wkp=4 lkp=2 wkn=8 lkn=1
++ wp=4 lp=2 wn=4 lnn=2 lrp=1000 lrn=1000 iq=0.3 kab=3 wc=26 wkp=4 lkp=2 wkn=8 lkn=1
++ itail=2 wi=40 li=8 lsink=20 ltop=8
 
 * C1, 20 pF
 xc1 c vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -20,8 +21,8 @@ xc1 c vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * twins of X2's two miller caps (w = l = wc)
 * Z2 copies X2's miller current into C1 along with the R2 current, which would take 2 Cm off
 * Ceq/K. The twins on c carry that current back to vss. They must follow X2's wc.
-xc1m1 c vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xc1m2 c vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xc1m1 c vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xc1m2 c vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * R1, seven 140 kOhm units in parallel, from W2 to q
 xr1a w2 q vss sky130_fd_pr__res_high_po w=0.35 l=139.5

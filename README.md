@@ -15,18 +15,21 @@ ground, so C1 sits at the reference voltage and takes only 1/K of the charging c
 ## Block diagram
 
 ```
-  vref --[ 20k ]--+-- plate ----[Rx1]---- X1 <-- Y1 ---+------------- c
-                  |                        U1           |              |
-                 2 pF                      Z1 ---+ q    |   Y2 --> X2 -+-[ R2 = 7 x 140k ]--+
-                                                 |      |   U2         |                    |
-                                                 +------+-------------------[ R1 = 7 || 140k ]-- W2
-                                                        |   Z2 --> c (charges C1 with i/K)
-                                                       C1 20 pF     W2 <-- c (output buffer)
+             20 kOhm                U1                            U2
+  vref --/\/\/\--+-- plate --Rx1-- X1 <---- Y1 --+-- c --+-- Y2 ----> X2 --R2 (7 x 140k, series)---+
+                 |                               |       |                                         |
+               2 pF                 q <--- Z1   C1       +-- Z2 (i/K into C1)                      |
+               (ADC)                |          20 pF     |                                         |
+                                    |            |       +-- W2 --R1 (7 x 140k, parallel)--+       |
+                                    |           vss                                        |       |
+                                    +------------------------------------------------------+-------+
 ```
 
-The plate current i flows into X1. Z1 copies it out of q, where R1 (from W2) and R2 (from
-X2) share it by their ratio because W2 and X2 both follow c. X2 carries i/K, and Z2 copies
-that into C1, so the plate sees Zin = Rnet + 1/(s K C1).
+The plate current i flows into X1, and Z1 copies it out of q. W2 and X2 both follow c, so R1
+and R2 share i by their ratio: X2 carries i/K, and Z2 copies that share into C1. The plate
+then sees Zin = Rnet + 1/(s K C1) with K = 1 + R2/R1 = 50. The bias block (gcm_bias) feeds
+both CFOAs from the 10 uA bench current and holds two start-up aids on c: an injector that
+lifts c off 0 V and a clamp that pulls it down from near vdd.
 
 | pin | direction | range |
 |---|---|---|

@@ -32,6 +32,24 @@ at L=2 and shunted the output branch. L=4 on the class-AB pair and its stack cop
 output ratio is not exact, and the X2 output pair ran at up to 0.49 uA for a 0.4 uA target.
 iq = 0.3 gives 0.30 to 0.49 uA over the four corners.
 
+**Top mirror at L=16 in X2.** The X2 margin fell from 51 to 42 degrees (`buffer_loop`, tt)
+through the top mirror's gate capacitance at d1. X2 keeps ltop=8, and its Miller caps grew
+from 24 to 26 um.
+
+**Folding sinks at L=24.** The run stopped with "could not find a valid modelname" because
+L=24 lies outside the nfet_g5v0d10v5 model bins. The sinks use L=20.
+
+**W2 top mirror at L=16.** The W2 margin at ff_hot fell from 65 to 48 degrees (`stab`).
+ltop=12 gives 50.6 degrees.
+
+**X1 with twice the tail current.** itail=4, taken for noise, doubled the input gm and the X1
+margin at ff_hot fell to 47.2 degrees (`stab`). Miller caps of 20 um instead of 16 um give
+59.9 degrees.
+
+**Larger X2 output pair.** W=8 L=4 halved the Z2 offset and brought the noise to 45 uV, but
+the X2 margin fell to 41 degrees (`stab`) and 30 um caps gave back only 44.6 degrees at
+ss_cold, while the ss_hot phase fell below -90 degrees. The pair is back at W=4 L=2.
+
 ## Z mirror (cfoa_mirror)
 
 **Parameter named ln.** ngspice reads `ln` in an expression as its logarithm, so `l={ln}`
@@ -49,6 +67,17 @@ headroom at z = 1.8 V. The same resistor-set bias gives 190 mV.
 its impact-ionization current gave 52 MOhm at z and -5.4 nA of offset. A lower copy drain
 (vdd - 1.0 V) gives 76 MOhm and -2.65 nA.
 
+**Master and copy at different drain voltages.** The X-stage output pair first drove x
+directly, about 1 V away from its copies' drains. At ff_hot the master PMOS saw about 2 V, and
+its impact ionization and output conductance were not copied. The plate showed -1.3 uS
+(phase -96.5 degrees at 2 kHz, `ac`) and the DC error sat near -20 mV (`dc`, 3 sigma -40.9 mV).
+The output pair now has cascodes on the mirror's own gate voltages, and the plate conductance
+at ff_hot is +3.3 nS with a DC error of 0.07 mV.
+
+**Floating cascode gates in the loop bench.** After the change the first `buffer_loop` run
+read -70 dB of loop gain, because vcp and vcn were left floating in the bench. The buffer
+benches now contain the Z mirrors that make those gates.
+
 ## Multiplier (ganocap)
 
 **Rx1 of 1.4 kOhm.** The first Rx1 was a res_high_po of w=0.35 l=0.5, whose two heads alone
@@ -57,5 +86,5 @@ are about 1.4 kOhm. The phase at 100 kHz read -46 degrees (`ac`, tt). Rx1 is now
 **X2's Miller current in C1.** Z2 copies the whole X2 output current, and that includes the
 current of X2's Miller caps (2 x 1.15 pF), which follow c. C1 then charged 2 Cm too fast and
 K read 46.3 at tt (`ac`), with k_tran 45.6 (`step`). Smaller caps raise K but take X2's margin
-to 20 degrees. Two caps of the same size from c to vss now take that current back, and K reads
-52.3 to 52.5 at every corner.
+to 20 degrees. Two caps of the same size from c to vss now take that current back. With the
+cascoded output pair K reads 50.45 to 50.59 at every corner (`ac`).
