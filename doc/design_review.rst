@@ -29,16 +29,19 @@ that now covers the case, or says plainly that none does yet.
      - serious
      - X and W stages drive common-source output pairs under a floating class-AB control inside
        a follower loop. Z copies come from their gates.
-     - ``range`` (least Vds - Vdsat of every X, W and Z device from 1.2 to 1.5 V at ss_cold),
-       ``step`` at every corner
+     - ``range`` (least Vds - Vdsat of every X, W and Z device from 1.2 to 1.5 V at ss_cold,
+       row headroom), ``buffer`` (sink and source error at 20 uA, rows rx1, rx2, rw2), ``step``
+       at every corner
    * - 2
      - Supply ramp with C1 empty: c = 0 puts every buffer below its range, R2 carries no current
        and c = 0 with Z2 at zero drain voltage is a valid operating point.
      - serious
      - Start-up injector in the bias block sources about 1 uA into c below about one NMOS
        threshold and is cut off above it, leaking under 0.1 nA.
-     - ``startup`` (10 us and 1 ms ramps, bias and reference late), ``bias`` (injector current,
-       release point, leakage); every operating-point bench prints c against the plate
+     - ``startup`` (10 us and 1 ms ramps, bias and reference late), ``bias`` (rows
+       injector_current, injector_release, c_leak_low, c_leak_high); every operating-point bench
+       prints c against the plate (rows ending in c_on_plate). The start-up rows run at 1.2, 1.35
+       and 1.5 V at every corner.
    * - 3
      - The first DC-error allocation sums to 20.15 mV at tt and 23.7 mV at ss_cold. A 1% gain
        mismatch between W2 and X2 adds 15 mV at 1.5 V, and a 30-sample sigma carries 13% error.
@@ -58,8 +61,9 @@ that now covers the case, or says plainly that none does yet.
        whose poles add about 190 ns, and at 0.1 uA the gain spread is 5% at 3 sigma.
      - serious
      - Z2 gets its own operating point: 0.3 to 0.5 uA, about 1 MOhm of poly degeneration on each
-       device, cascoded copies.
-     - ``mirror`` (Z2 noise, 30-sample offset, gain at 1 kHz to 100 kHz, delay at 100 kHz)
+       device, cascoded copies, and cascodes on the X2 master on the same gate voltages.
+     - ``mirror`` (rows z2_gain, z2_delay, z2_noise, z2_offset with 30 samples). The noise and
+       offset rows are not met yet and stand in the pending list.
    * - 6
      - R2 built from 49 wide units carries 2.6 pF to substrate. X2 charges it and Z2 copies that
        current into C1, which moves Ceq by about 7% and ties K to an absolute capacitance.
@@ -101,7 +105,8 @@ that now covers the case, or says plainly that none does yet.
      - Every start-up run must end with the plate within 20 mV of the reference and c within
        0.1 V of the plate, and a 10 mV step after it must show K from 46 to 54. Otherwise the
        bench fails and prints no settle time.
-     - ``startup`` (rows startup_plate, startup_c, startup_k_low, startup_k_high)
+     - ``startup`` (rows startup_plate, startup_c, startup_k_low, startup_k_high),
+       ``tests/test_meas.py`` (a start-up record with no 1 nF behind the plate must fail)
    * - 12
      - Nothing releases c if it starts near vdd. With the bias a second late, 60 pA of leakage
        lifts the 20 pF by 3 V, every buffer sits at its upper limit and Z2 can hold c there.
@@ -109,4 +114,4 @@ that now covers the case, or says plainly that none does yet.
      - A clamp in the bias block discharges c once it rises to within about one PMOS threshold
        of vdd, where the PMOS-input buffers still work, and leaks under 0.1 nA at 1.5 V.
      - ``startup`` copy d (c held at vdd until the bias arrives, row startup_c_at_vdd),
-       ``bias`` (clamp threshold, discharge current, leakage)
+       ``bias`` (rows clamp_threshold, clamp_in_buffer_range, clamp_current, c_leak_high)

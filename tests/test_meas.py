@@ -124,6 +124,33 @@ def test_step_figures_from_post_script(tmp_path, capsys):
     assert float(figures["settle_us"]) == pytest.approx((math.log(1000) * tau + 0.5e-6) * 1e6, rel=0.03)
 
 
+# start-up
+
+def startup_figures(tmp_path, capsys, monkeypatch, case):
+    (tmp_path / "startup.txt").write_text((CASES / case).read_text())
+    (tmp_path / "c1.txt").write_text((CASES / "c1_20p.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_VREF", "1.35")
+    post.startup(tmp_path)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_startup_times_each_copy_from_its_last_input(tmp_path, capsys, monkeypatch):
+    figures = startup_figures(tmp_path, capsys, monkeypatch, "startup_good.txt")
+    # 0.1% of the final value is reached ln(1000) tau after the arrival; the worst is copy b
+    assert figures["settle_us"] == pytest.approx(math.log(1000) * 20, rel=0.05)
+    assert figures["recover_us"] == pytest.approx(math.log(1000) * 20, rel=0.05)
+    assert figures["k_small_min"] == pytest.approx(50, rel=0.01)
+    assert figures["k_small_max"] == pytest.approx(50, rel=0.01)
+
+
+def test_startup_without_the_capacitor_fails(tmp_path, capsys, monkeypatch):
+    # the plate sits on the reference at once, but c never followed: no settle time may come out
+    with pytest.raises(MeasurementError):
+        startup_figures(tmp_path, capsys, monkeypatch, "startup_dead.txt")
+    assert "settle_us" not in capsys.readouterr().out
+
+
 # loop margin
 
 def test_two_pole_phase_margin():

@@ -74,6 +74,44 @@ def step_case():
     write("c1_20p.txt", "frequency", np.array([10e3, 10e3 * (1 + 1e-6)]), {"c1": np.full(2, C1)})
 
 
+def startup_cases():
+    # four start-up copies as the startup bench writes them; plates settle with tau = Rs 50 C1
+    # from each copy's arrival time, then a 10 mV step at 1.6 ms shows K = 50
+    vref, tau, step_at = 1.35, R_SOURCE * C_PLATE, 1.6e-3
+    arrival = {"a": 10e-6, "b": 1e-3, "c": 51e-6, "d": 21e-6}
+    time = np.unique(np.round(np.concatenate((np.arange(0, 1.9e-3, 5e-6), np.arange(1.595e-3, 1.72e-3, 0.5e-6), [1.9e-3])), 10))
+
+    def ramp(t, edge):
+        # response of the first-order plate to a unit ramp of the given edge, and its slope
+        def integral(u):
+            u = np.maximum(u, 0)
+            return u - tau * (1 - np.exp(-u / tau))
+
+        def response(u):
+            return np.where(u > 0, 1 - np.exp(-np.maximum(u, 0) / tau), 0.0)
+
+        return (integral(t) - integral(t - edge)) / edge, (response(t) - response(t - edge)) / edge
+
+    def healthy(start):
+        rise, rise_slope = ramp(time - start, 1e-6)
+        settle, settle_slope = ramp(time - step_at, 1e-6)
+        plate = vref * rise + 0.01 * settle
+        current = C_PLATE * (vref * rise_slope + 0.01 * settle_slope)
+        return plate, plate.copy(), current
+
+    def dead():
+        # no 1 nF: c stays at the injector's release point and the plate follows its 2 pF
+        plate = np.full(time.size, vref) + 0.01 * np.clip((time - step_at) / 1e-6, 0, 1)
+        return plate, np.full(time.size, 0.7), np.zeros(time.size)
+
+    for name, copies in (("startup_good.txt", "abcd"), ("startup_dead.txt", "abc")):
+        columns = {}
+        for copy in "abcd":
+            plate, c, current = healthy(arrival[copy]) if copy in copies else dead()
+            columns.update({f"plate_{copy}": plate, f"c_{copy}": c, f"i_{copy}": current})
+        write(name, "time", time, columns)
+
+
 def loop_case():
     # two-pole return ratio, 60 dB, poles at 1 kHz and 1 MHz
     freq = np.logspace(0, 8, 401)
@@ -100,4 +138,5 @@ if __name__ == "__main__":
     noise_group_case()
     step_case()
     loop_case()
+    startup_cases()
     garbled_cases()
