@@ -8,7 +8,7 @@ vac drive 0 dc 0 ac 1
 
 * X1 with the plate load
 xu1 vd1 0 y x1 fb1 gp1 gn1 vcp1 vcn1 ib1 cfoa_input wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10
-+ wkp=40 lkp=1 wkn=40 lkn=1 iq=2 itail=4 wc=20 lsink=20
++ wkp=40 lkp=1 wkn=40 lkn=1 iq=2 itail=4 wi=80 li=2 wc=26 lsink=20
 iib1 ib1 0 1u
 lb1 x1 fb1 1e6
 cb1 fb1 drive 1
@@ -23,7 +23,7 @@ iibm1 ibm1 0 1u
 vz1 z1 y 0
 
 * X2 with R2
-xu2 vd2 0 y x2 fb2 gp2 gn2 vcp2 vcn2 ib2 cfoa_input wp=4 lp=2 wn=4 lnn=2 lrp=1000 lrn=1000
+xu2 vd2 0 y x2 fb2 gp2 gn2 vcp2 vcn2 ib2 cfoa_input wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
 + wkp=4 lkp=2 wkn=8 lkn=1 iq=0.3 itail=2 kab=3 wc=26 wi=40 li=8 lsink=20 ltop=8
 iib2 ib2 0 1u
 lb2 x2 fb2 1e6
@@ -31,13 +31,13 @@ cb2 fb2 drive 1
 xr2 x2 y 0 sky130_fd_pr__res_high_po w=0.35 l=1006
 
 * Z2 copy, whose cascode gates serve X2 and W2
-xz2 vd4 0 gp2 gn2 vcp2 vcn2 z2 ibm2 cfoa_mirror wp=4 lp=2 wn=4 lnn=2 lrp=1000 lrn=1000
+xz2 vd4 0 gp2 gn2 vcp2 vcn2 z2 ibm2 cfoa_mirror wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
 + wkp=4 lkp=2 wkn=8 lkn=1
 iibm2 ibm2 0 1u
 vz2 z2 y 0
 
 * W2 with R1
-xw2 vd3 0 y w2 fb3 vcp2 vcn2 ib3 cfoa_output wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 iq=1 itail=2 kab=2
+xw2 vd3 0 y w2 fb3 vcp2 vcn2 ib3 cfoa_output wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 iq=1 itail=4 kab=2
 iib3 ib3 0 1u
 lb3 w2 fb3 1e6
 cb3 fb3 drive 1

@@ -12,13 +12,13 @@ xmkpm dpm vcp kpm vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.
 vsp dpm gp 0
 ipm gp 0 dc {iq} ac 0.5 180
 xrnm snm 0 0 sky130_fd_pr__res_high_po w=0.35 l=1000
-xmnm knm gn snm 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnm knm gn snm 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmknm dnm vcn knm 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vsn gn dnm 0
 inm vdd gn dc {iq} ac 0.5
 
 * device under test
-xdut vdd 0 gp gn vcp vcn z ib cfoa_mirror wp=4 lp=2 wn=4 lnn=2 lrp=1000 lrn=1000
+xdut vdd 0 gp gn vcp vcn z ib cfoa_mirror wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
 vz z 0 {vref}
 hz znoise 0 vz 1
 vzref zref 0 {vref}

@@ -47,8 +47,10 @@ vamd pd plate_d 0
 xd vddd 0 ibd plate_d ganocap
 .ic v(xd.c)={vdd}
 
-* C1 on its own, for the ratio
-vc1 nc1 0 dc 1.35 ac 1
+* C1 on its own, for the ratio: its charge over a slow 0.1 V ramp from 100 us to 200 us
+* An ac analysis here would need an operating point of all four copies at t = 0, which
+* converges only through ngspice's transient fallback.
+vc1 nc1 0 pwl(0 1.3 100u 1.3 200u 1.4)
 xcref nc1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .include cells/cfoa_output.spice
@@ -58,9 +60,6 @@ xcref nc1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 .control
 set wr_singlescale
 set wr_vecnames
-ac lin 3 10k 10.02k
-let c1 = real(imag(-i(vc1))/(2*pi*frequency))
-wrdata c1.txt c1
 tran 1u 1.9m
 let plate_a = v(plate_a)
 let plate_b = v(plate_b)
@@ -74,6 +73,8 @@ let i_a = i(vama)
 let i_b = i(vamb)
 let i_c = i(vamc)
 let i_d = i(vamd)
-wrdata startup.txt plate_a c_a i_a plate_b c_b i_b plate_c c_c i_c plate_d c_d i_d
+let v_c1 = v(nc1)
+let i_c1 = -i(vc1)
+wrdata startup.txt plate_a c_a i_a plate_b c_b i_b plate_c c_c i_c plate_d c_d i_d v_c1 i_c1
 .endc
 .end

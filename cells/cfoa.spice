@@ -2,9 +2,11 @@
 
 * The X stage and its Z copy share one set of output-pair and cascode sizes, and the X stage
 * takes its cascode gates from the mirror. The W stage keeps the output buffer's own sizes.
+* The defaults are X1's. Its W=80 L=2 input pair buys gm, because X1's voltage noise reaches
+* the plate above the 8 kHz filter corner, and wc=26 holds the X1 loop margin at that gm.
 .subckt cfoa vdd vss y x fbx z w fbw ibx ibm ibw
-+ wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 iq=2 kab=1 wc=20 wkp=40 lkp=1 wkn=40 lkn=1
-+ itail=4 wi=20 li=4 lsink=20 ltop=8
++ wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 iq=2 kab=1 wc=26 wkp=40 lkp=1 wkn=40 lkn=1
++ itail=4 wi=80 li=2 lsink=20 ltop=8
 
 * Y to X buffer, gate taps gp and gn
 xin vdd vss y x fbx gp gn vcp vcn ibx cfoa_input wp={wp} lp={lp} wn={wn} lnn={lnn} lrp={lrp} lrn={lrn}

@@ -1,7 +1,8 @@
 * output buffer, z to w
+* itail=4 and a W=80 L=4 input pair halve W2's noise at the plate; wc=22 keeps its margin.
 .subckt cfoa_output vdd vss z w fb vcp vcn ib
 + wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 wkp=40 lkp=1 wkn=40 lkn=1
-+ iq=1 itail=2 kab=2 lab=4 wi=40 li=8 wc=16 lcas=500 lsink=20 ltop=12
++ iq=1 itail=4 kab=2 lab=4 wi=80 li=4 wc=22 lcas=500 lsink=20 ltop=12
 xbuffer vdd vss z w fb gp gn vcp vcn ib cfoa_input wp={wp} lp={lp} wn={wn} lnn={lnn} lrp={lrp} lrn={lrn}
 + wkp={wkp} lkp={lkp} wkn={wkn} lkn={lkn}
 + iq={iq} itail={itail} kab={kab} lab={lab} wi={wi} li={li} wc={wc} lcas={lcas}

@@ -11,8 +11,10 @@ xu1 vdd vss y1 x1 fbx1 q w1 w1 ibx1 ibm1 vdd cfoa
 xrx1 x1 plate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * U2, capacitor CFOA: X2 and W2 follow c, Z2 charges C1 with 1/K of the current
+* lnn=4: flicker of the nmos output pair, which Z2 copies into C1. A W=8 L=4 pair loads gn
+* enough to take the X2 margin below 45 degrees.
 xu2 vdd vss c x2 fbx2 c w2 fbw2 ibx2 ibm2 ibw2 cfoa
-+ wp=4 lp=2 wn=4 lnn=2 lrp=1000 lrn=1000 iq=0.3 kab=3 wc=26 wkp=4 lkp=2 wkn=8 lkn=1
++ wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000 iq=0.3 kab=3 wc=26 wkp=4 lkp=2 wkn=8 lkn=1
 + itail=2 wi=40 li=8 lsink=20 ltop=8
 
 * C1, 20 pF

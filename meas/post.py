@@ -87,6 +87,7 @@ def noise_bench(folder):
 
 STEP_AT = 20e-6
 SMALL_STEP_AT = 1.6e-3
+C1_RAMP = ((50e-6, 100e-6), (210e-6, 260e-6))
 
 
 def step_bench(folder):
@@ -116,8 +117,9 @@ def startup(folder):
     copies = "abcd"
     arrival = {"a": 10e-6, "b": 1e-3, "c": 51e-6, "d": 21e-6}
     names = [f"{kind}_{copy}" for copy in copies for kind in ("plate", "c", "i")]
-    time, vectors = read(folder / "startup.txt", names)
-    _, c1 = read(folder / "c1.txt", ["c1"])
+    time, vectors = read(folder / "startup.txt", names + ["v_c1", "i_c1"])
+    charge, swing, _ = step.capacitive_charge(time, vectors["v_c1"], vectors["i_c1"], *C1_RAMP)
+    c1 = charge / swing
     vref = float(os.environ["SIGNOFF_VREF"])
     before = (SMALL_STEP_AT - 20e-6, SMALL_STEP_AT)
     after = (time[-1] - 20e-6, time[-1])
@@ -129,7 +131,7 @@ def startup(folder):
         final = step.level(time, plate, *before)
         plate_error.append((copy, 1e3 * (final - vref)))
         gap.append((copy, 1e3 * abs(step.level(time, c, *before) - final)))
-        k_small.append((copy, step.k_tran(time, plate, current, before, after, float(c1["c1"][0]))))
+        k_small.append((copy, step.k_tran(time, plate, current, before, after, c1)))
         settle.append((copy, 1e6 * step.settle_time(time[ready], plate[ready], arrival[copy], final, 1e-3 * final)))
         if abs(plate_error[-1][1]) > 20 or gap[-1][1] > 100 or not 46 <= k_small[-1][1] <= 54:
             faults.append(copy)

@@ -128,7 +128,6 @@ def test_step_figures_from_post_script(tmp_path, capsys):
 
 def startup_figures(tmp_path, capsys, monkeypatch, case):
     (tmp_path / "startup.txt").write_text((CASES / case).read_text())
-    (tmp_path / "c1.txt").write_text((CASES / "c1_20p.txt").read_text())
     monkeypatch.setenv("SIGNOFF_VREF", "1.35")
     post.startup(tmp_path)
     return {name: float(value) for name, value in

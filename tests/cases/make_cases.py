@@ -7,7 +7,7 @@ layout that ngspice's wrdata gives with wr_singlescale and wr_vecnames.
 from pathlib import Path
 
 import numpy as np
-from scipy import signal
+from scipy import integrate, signal
 
 HERE = Path(__file__).parent
 C_PLATE = 1e-9
@@ -104,12 +104,17 @@ def startup_cases():
         plate = np.full(time.size, vref) + 0.01 * np.clip((time - step_at) / 1e-6, 0, 1)
         return plate, np.full(time.size, 0.7), np.zeros(time.size)
 
+    # C1 alone, charged by 0.1 V between 100 us and 200 us with 10 us current edges
+    current_c1 = np.interp(time, [0, 100e-6, 110e-6, 190e-6, 200e-6, 1], [0, 0, 1, 1, 0, 0]) * C1 * 0.1 / 90e-6
+    voltage_c1 = 1.3 + integrate.cumulative_trapezoid(current_c1, time, initial=0) / C1
+    c1_columns = {"v_c1": voltage_c1, "i_c1": current_c1}
+
     for name, copies in (("startup_good.txt", "abcd"), ("startup_dead.txt", "abc")):
         columns = {}
         for copy in "abcd":
             plate, c, current = healthy(arrival[copy]) if copy in copies else dead()
             columns.update({f"plate_{copy}": plate, f"c_{copy}": c, f"i_{copy}": current})
-        write(name, "time", time, columns)
+        write(name, "time", time, columns | c1_columns)
 
 
 def loop_case():

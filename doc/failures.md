@@ -46,6 +46,24 @@ ltop=12 gives 50.6 degrees.
 margin at ff_hot fell to 47.2 degrees (`stab`). Miller caps of 20 um instead of 16 um give
 59.9 degrees.
 
+**X1 margin with more input gm.** An X1 input pair of W=80 L=2 with itail=6, taken for
+noise, doubled gm over Cm and the X1 margin fell from 63 to 33 degrees (`buffer_loop`,
+`stab`). The Miller caps must grow with gm (26 um with W=80 L=2 at itail=4).
+
+**Start-up limit cycle at ss_cold.** With X1 at itail=8 and 34 um caps (also at itail=6 with
+30 um caps, and at itail=4 with 20 um caps) the `startup` copy that starts with c at vdd ended
+in a 35 mV peak-to-peak limit cycle on the plate and c at ss_cold with the reference at 1.5 V,
+although every small-signal margin was 62 degrees or more. The cause was not found. X1 at
+W=80 L=2, itail=4 and 26 um caps starts cleanly at every corner and reference, so every later
+change to X1 must rerun that case.
+
+**X2 margin with a larger NMOS output pair.** W=8 L=4 on the X2 and Z2 NMOS, taken for
+flicker, loads gn with both gates and took the X2 margin to 44.8 degrees at tt (`stab`). W=4
+L=4 gives 47.7 degrees at tt and 45.9 degrees at ss_cold.
+
+**W2 margin with more tail current.** itail=4 in W2 with 16 um caps gave 46.9 degrees
+(`buffer_loop`). 22 um caps give 58 degrees.
+
 **Larger X2 output pair.** W=8 L=4 halved the Z2 offset and brought the noise to 45 uV, but
 the X2 margin fell to 41 degrees (`stab`) and 30 um caps gave back only 44.6 degrees at
 ss_cold, while the ss_hot phase fell below -90 degrees. The pair is back at W=4 L=2.
@@ -67,6 +85,17 @@ headroom at z = 1.8 V. The same resistor-set bias gives 190 mV.
 its impact-ionization current gave 52 MOhm at z and -5.4 nA of offset. A lower copy drain
 (vdd - 1.0 V) gives 76 MOhm and -2.65 nA.
 
+## Multiplier (ganocap)
+
+**Rx1 of 1.4 kOhm.** The first Rx1 was a res_high_po of w=0.35 l=0.5, whose two heads alone
+are about 1.4 kOhm. The phase at 100 kHz read -46 degrees (`ac`, tt). Rx1 is now w=5.73.
+
+**X2's Miller current in C1.** Z2 copies the whole X2 output current, and that includes the
+current of X2's Miller caps (2 x 1.15 pF), which follow c. C1 then charged 2 Cm too fast and
+K read 46.3 at tt (`ac`), with k_tran 45.6 (`step`). Smaller caps raise K but take X2's margin
+to 20 degrees. Two caps of the same size from c to vss now take that current back. With the
+cascoded output pair K reads 50.6 to 50.8 at every corner (`ac`).
+
 **Master and copy at different drain voltages.** The X-stage output pair first drove x
 directly, about 1 V away from its copies' drains. At ff_hot the master PMOS saw about 2 V, and
 its impact ionization and output conductance were not copied. The plate showed -1.3 uS
@@ -78,13 +107,18 @@ at ff_hot is +3.3 nS with a DC error of 0.07 mV.
 read -70 dB of loop gain, because vcp and vcn were left floating in the bench. The buffer
 benches now contain the Z mirrors that make those gates.
 
-## Multiplier (ganocap)
+## Output noise
 
-**Rx1 of 1.4 kOhm.** The first Rx1 was a res_high_po of w=0.35 l=0.5, whose two heads alone
-are about 1.4 kOhm. The phase at 100 kHz read -46 degrees (`ac`, tt). Rx1 is now w=5.73.
+The integrated output noise at tt (`noise`, 10 Hz to 200 kHz) is still above its 40 uV limit
+after three attempts. Each line gives the figure and the largest groups that the bench printed.
 
-**X2's Miller current in C1.** Z2 copies the whole X2 output current, and that includes the
-current of X2's Miller caps (2 x 1.15 pF), which follow c. C1 then charged 2 Cm too fast and
-K read 46.3 at tt (`ac`), with k_tran 45.6 (`step`). Smaller caps raise K but take X2's margin
-to 20 degrees. Two caps of the same size from c to vss now take that current back. With the
-cascoded output pair K reads 50.45 to 50.59 at every corner (`ac`).
+| attempt | change | noise | largest groups |
+|---|---|---|---|
+| 1 | first cut | 61.5 uV | X1 39.9, X2 32.3, Z2 27.1, W2 17.2 uV |
+| 2 | cascoded output pair, folding sinks at L=20, X2 and W2 input pairs W=40 L=8, X1 tail 4 uA | 49.7 uV | X2 27.8, X1 26.1, Z2 25.3 uV |
+| 3 | X1 input pair W=80 L=2, W2 input pair W=80 L=4 at 4 uA, X2 and Z2 NMOS at L=4 | 42.0 uV | X2 24.9, Z2 22.1, X1 18.9 uV |
+
+In the third attempt a wider X1 stage at 8 uA reached 40.0 uV with every small-signal row met,
+and was dropped for the start-up limit cycle above. Source degeneration of the folding sinks
+does not fit the present bias: the class-AB stack sink shares their gate line and has 0.09 V of
+Vds at ss_cold in X2, so it needs a bias branch of its own.
