@@ -38,9 +38,54 @@ lifts c off 0 V and a clamp that pulls it down from near vdd.
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground of the synthetic capacitor |
 
+## Blocks
+
+| block | file | ports | what it does |
+|---|---|---|---|
+| bias | cells/gcm_bias.spice | vdd vss ibias c ibx1 ibm1 ibx2 ibm2 ibw2 | cascode mirror from the 10 uA bench current, five 1 uA sinks, start-up injector and clamp on c |
+| input buffer | cells/cfoa_input.spice | vdd vss y x fb gp gn vcp vcn ib | class-AB follower from Y to X: PMOS-input folded cascode, floating class-AB control, cascoded common-source output pair with poly degeneration |
+| mirror | cells/cfoa_mirror.spice | vdd vss gp gn vcp vcn z ib | cascoded 1:1 copy of the output pair into Z; makes the cascode gates for both |
+| output buffer | cells/cfoa_output.spice | vdd vss z w fb vcp vcn ib | the input buffer used from Z to W |
+| CFOA | cells/cfoa.spice | vdd vss y x fbx z w fbw ibx ibm ibw | the three stages, sized by instance parameters |
+| multiplier | cells/ganocap.spice | vdd vss ibias plate | bias, U1, U2, C1, R1, R2 and Rx1 |
+
+The buffers' feedback inputs (fb) are ports so that the stability bench can break each loop in
+place; ganocap ties them to their outputs. X2's Miller caps carry a current that Z2 would copy
+into C1, so two caps of the same size sit on c to take it back.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/ganocap.toml` of commit a7f85f3
+(2026-12-25), on the schematic netlists with junction areas and estimated wire loads, at the
+four corners of the specification (tt; ss at 3.0 V and -40 C and 85 C; ff at 3.6 V and 85 C)
+and both reference ends where the row asks for them. The whole run took 2 min 25 s on 8 cores.
+No layout is drawn yet and no figure comes from the model.
+
+| row | limit | worst over the corners | where | status |
+|---|---|---|---|---|
+| K_eff at 10 kHz | 46 to 54 | 50.57 to 50.75 | every corner | met |
+| phase, 2 to 100 kHz | -96 to -84 deg | -90.67 to -89.87 deg | ss_hot, ss_cold | met |
+| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -93.71 to -89.87 deg | ss_hot, ss_cold | met |
+| noise, 10 Hz to 200 kHz | at most 40 uV | 41.97 uV | tt | not met |
+| spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 391.9 nV/rtHz | tt | not met |
+| DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | 16.63 mV | tt, 1.5 V | met |
+| settling of the 1.2 to 1.5 V step to 0.1% | at most 250 us | 178.4 us | ss_hot | met |
+| overshoot of that step | at most 2% | 0.0% | every corner | met |
+| k_tran, capacitive charge over C1 | 46 to 54 | 50.62 at tt, 50.54 to 50.73 | every corner | met |
+| power at 3.3 V | at most 250 uW | 154.6 uW | tt | met |
+| least phase margin of every loop | at least 45 deg | 45.9 deg (X2) | ss_cold | met |
+| start-up from a 10 us or 1 ms ramp | at most 500 us | 174.5 us | ss_hot | met |
+| model filter corner | +/-5% | not built | | not met |
+
+The project's own rows hold the start-up cases and the blocks to their budgets. After every
+start-up run the plate ends within 0.07 mV of the reference with c on the plate, and a 10 mV
+step then shows K from 50.52 to 50.69; with c held at vdd until the bias arrives the plate
+settles in at most 166 us. Every X, W and Z device keeps at least 351 mV of Vds - Vdsat over
+the reference range at ss_cold. The clamp starts at 1.64 V at ss_cold and 2.45 V at ff_hot,
+and the injector and clamp leak at most 0.15 pA into c at 1.5 V. The Z2 mirror's gain lies
+within 0.6% of 1 with at most 4.7 ns of delay at 100 kHz, but its noise (0.28 to 0.38 pA/rtHz
+at 1 kHz against 0.2) and its quiescent offset (4.3 nA sigma against 2 nA) miss their budget
+lines. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
 ## Set-up
 
