@@ -8,6 +8,7 @@ xbias vdd vss ibias c ibx1 ibm1 ibx2 ibm2 ibw2 gcm_bias
 
 * U1, node CFOA: X1 drives the plate through Rx1, Z1 pulls the whole current out of q, W1 unused
 xu1 vdd vss y1 x1 fbx1 q w1 w1 ibx1 ibm1 vdd cfoa
+* w=5.73: about 100 Ohm, mostly heads; a w=0.35 section would have 1.4 kOhm of heads alone
 xrx1 x1 plate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * U2, capacitor CFOA: X2 and W2 follow c, Z2 charges C1 with 1/K of the current
@@ -17,7 +18,7 @@ xu2 vdd vss c x2 fbx2 c w2 fbw2 ibx2 ibm2 ibw2 cfoa
 + wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000 iq=0.3 kab=3 wc=26 wkp=4 lkp=2 wkn=8 lkn=1
 + itail=2 wi=40 li=8 lsink=20 ltop=8
 
-* C1, 20 pF
+* C1, 20 pF (20.06 pF at tt)
 xc1 c vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * twins of X2's two miller caps (w = l = wc)
@@ -27,6 +28,7 @@ xc1m1 c vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xc1m2 c vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * R1, seven 140 kOhm units in parallel, from W2 to q
+* l=139.5 at w=0.35: 140 kOhm with heads. Narrow units keep R2's capacitance and delay small.
 xr1a w2 q vss sky130_fd_pr__res_high_po w=0.35 l=139.5
 xr1b w2 q vss sky130_fd_pr__res_high_po w=0.35 l=139.5
 xr1c w2 q vss sky130_fd_pr__res_high_po w=0.35 l=139.5
