@@ -94,18 +94,32 @@ are about 1.4 kOhm. The phase at 100 kHz read -46 degrees (`ac`, tt). Rx1 is now
 current of X2's Miller caps (2 x 1.15 pF), which follow c. C1 then charged 2 Cm too fast and
 K read 46.3 at tt (`ac`), with k_tran 45.6 (`step`). Smaller caps raise K but take X2's margin
 to 20 degrees. Two caps of the same size from c to vss now take that current back. With the
-cascoded output pair K reads 50.6 to 50.8 at every corner (`ac`).
+cascoded output pair K reads 50.6 to 50.8 at every corner (`ac`, sign-off run of commit
+a7f85f3).
 
 **Master and copy at different drain voltages.** The X-stage output pair first drove x
 directly, about 1 V away from its copies' drains. At ff_hot the master PMOS saw about 2 V, and
 its impact ionization and output conductance were not copied. The plate showed -1.3 uS
 (phase -96.5 degrees at 2 kHz, `ac`) and the DC error sat near -20 mV (`dc`, 3 sigma -40.9 mV).
 The output pair now has cascodes on the mirror's own gate voltages, and the plate conductance
-at ff_hot is +3.3 nS with a DC error of 0.07 mV.
+at ff_hot is +3.3 nS with a DC error of 0.07 mV (`ac` and `dc` at ff_hot on the design of
+commit 45e586a).
 
 **Floating cascode gates in the loop bench.** After the change the first `buffer_loop` run
 read -70 dB of loop gain, because vcp and vcn were left floating in the bench. The buffer
 benches now contain the Z mirrors that make those gates.
+
+## Measurements
+
+**Phase margin of a loop broken inside the multiplier.** The first extractor took the first
+unity crossing of the return ratio and failed on X1, X2 and W2 (`stab`, tt): with the loop
+broken in place, the filter loop makes the return ratio cross unity near 8 kHz as well as at
+the local crossover. The extractor now takes the least margin over every crossing.
+
+**C1 from a fast ramp in the start-up bench.** C1 was first taken from a 1 us ramp in the
+transient and read 1% low, so K read 51.0 against 50.5 from the `ac` bench. ngspice takes a
+backward-Euler step after each breakpoint, so the trapezoid sum of the current no longer
+equals C dV over so short an edge. A 100 us ramp gives 50.5.
 
 ## Output noise
 
