@@ -20,14 +20,15 @@ vc1 nc1 0 dc {vref} ac 1
 xc1 nc1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 .include cells/cfoa_output.spice
-.include cells/cfoa.spice
+.include cells/cfoa_node.spice
+.include cells/cfoa_cap.spice
 .include cells/ganocap.spice
 
 .control
 op
 let gap = 1000*abs(v(xdut.c) - v(plate))
 echo "c_gap_mv = $&gap"
-ac dec 50 100 1meg
+ac dec 50 100 10meg
 let zin = v(plate)/i(vam)
 let zc1 = v(nc1)/(-i(vc1))
 set wr_singlescale

@@ -1,64 +1,49 @@
 buffer block bench: DC, drive, output impedance
-* supplies, one per instance for idd
+* supplies, one per CFOA for idd
 vdd1 vd1 0 {vdd}
 vdd2 vd2 0 {vdd}
-vdd3 vd3 0 {vdd}
-vdd4 vd4 0 {vdd}
 vy y 0 {vref}
 
-* X1 drives the plate through Rx1
-xu1 vd1 0 y x1 x1 gp1 gn1 vcp1 vcn1 ib1 cfoa_input wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10
-+ wkp=40 lkp=1 wkn=40 lkn=1 iq=2 itail=4 wi=80 li=2 wc=26 lsink=20
+* U1: X1 drives the plate through Rx1, Z1 held on the reference
+xu1 vd1 0 y x1 x1 z1 ib1 ibm1 cfoa_node
 iib1 ib1 0 1u
+iibm1 ibm1 0 1u
 iinj1 0 x1 dc 0 ac 1
 vl1 x1 xl1 0
-rx1 xl1 plate 30
+vz1 z1 y 0
+
+* U2: X2 drives R2, W2 drives R1, Z2 held on the reference
+xu2 vd2 0 y x2 x2 z2 w2 w2 ib2 ibm2 ib3 cfoa_cap
+iib2 ib2 0 1u
+iibm2 ibm2 0 1u
+iib3 ib3 0 1u
+iinj2 0 x2 dc 0 ac 1
+vl2 x2 xl2 0
+iinj3 0 w2 dc 0 ac 1
+vl3 w2 xl3 0
+vz2 z2 y 0
+
+* the drawn core as the load, with q and c on the reference
+xcore plate xl1 y y xl2 xl3 vd2 0 gcm_core
 cplate plate 0 2p
 rplate plate y 20k
 
-* Z1 copy, which makes the X1 cascode gates
-xz1 vd4 0 gp1 gn1 vcp1 vcn1 z1 ibm1 cfoa_mirror wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10
-+ wkp=40 lkp=1 wkn=40 lkn=1
-iibm1 ibm1 0 1u
-vz1 z1 y 0
-
-* X2 drives R2
-xu2 vd2 0 y x2 x2 gp2 gn2 vcp2 vcn2 ib2 cfoa_input wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
-+ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.3 itail=2 kab=3 wc=26 wi=40 li=8 lsink=20 ltop=8
-iib2 ib2 0 1u
-iinj2 0 x2 dc 0 ac 1
-vl2 x2 xl2 0
-xr2 xl2 y 0 sky130_fd_pr__res_high_po w=0.35 l=1006
-
-* Z2 copy, whose cascode gates serve X2 and W2
-xz2 vd4 0 gp2 gn2 vcp2 vcn2 z2 ibm2 cfoa_mirror wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
-+ wkp=4 lkp=2 wkn=8 lkn=1
-iibm2 ibm2 0 1u
-vz2 z2 y 0
-
-* W2 drives R1
-xw2 vd3 0 y w2 w2 vcp2 vcn2 ib3 cfoa_output wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 iq=1 itail=4 kab=2
-iib3 ib3 0 1u
-iinj3 0 w2 dc 0 ac 1
-vl3 w2 xl3 0
-xr1 xl3 y 0 sky130_fd_pr__res_high_po w=0.35 l=19.56
-
 .include cells/cfoa_output.spice
+.include cells/cfoa_node.spice
+.include cells/cfoa_cap.spice
 
 .control
 op
-let idd_x1 = -i(vdd1)*1e6 - 1
-let idd_x2 = -i(vdd2)*1e6 - 1
-let idd_w2 = -i(vdd3)*1e6 - 1
-let iq_x1 = @r.xu1.xrp.rbody[i]*1e6
-let iq_x2 = @r.xu2.xrp.rbody[i]*1e6
-let iq_w2 = @r.xw2.xbuffer.xrp.rbody[i]*1e6
+let idd_u1 = -i(vdd1)*1e6 - 2
+let idd_u2 = -i(vdd2)*1e6 - 3
+let iq_x1 = @r.xu1.xin.xrp.rbody[i]*1e6
+let iq_x2 = @r.xu2.xin.xrp.rbody[i]*1e6
+let iq_w2 = @r.xu2.xout.xbuffer.xrp.rbody[i]*1e6
 let vos_x1 = (v(x1) - v(y))*1e3
 let vos_x2 = (v(x2) - v(y))*1e3
 let vos_w2 = (v(w2) - v(y))*1e3
-echo "idd_x1_ua = $&idd_x1"
-echo "idd_x2_ua = $&idd_x2"
-echo "idd_w2_ua = $&idd_w2"
+echo "idd_u1_ua = $&idd_u1"
+echo "idd_u2_ua = $&idd_u2"
 echo "iq_x1_ua = $&iq_x1"
 echo "iq_x2_ua = $&iq_x2"
 echo "iq_w2_ua = $&iq_w2"
@@ -67,18 +52,18 @@ echo "vos_x2_mv = $&vos_x2"
 echo "vos_w2_mv = $&vos_w2"
 
 * output pair headroom
-let hp1 = abs(@m.xu1.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu1.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hn1 = abs(@m.xu1.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu1.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let hp2 = abs(@m.xu2.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hn2 = abs(@m.xu2.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let hp3 = abs(@m.xw2.xbuffer.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xw2.xbuffer.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hn3 = abs(@m.xw2.xbuffer.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xw2.xbuffer.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let kp1 = abs(@m.xu1.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu1.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let kn1 = abs(@m.xu1.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu1.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let kp2 = abs(@m.xu2.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let kn2 = abs(@m.xu2.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let kp3 = abs(@m.xw2.xbuffer.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xw2.xbuffer.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let kn3 = abs(@m.xw2.xbuffer.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xw2.xbuffer.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let hp1 = abs(@m.xu1.xin.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu1.xin.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let hn1 = abs(@m.xu1.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu1.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let hp2 = abs(@m.xu2.xin.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xin.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let hn2 = abs(@m.xu2.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let hp3 = abs(@m.xu2.xout.xbuffer.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xout.xbuffer.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let hn3 = abs(@m.xu2.xout.xbuffer.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xout.xbuffer.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let kp1 = abs(@m.xu1.xin.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu1.xin.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let kn1 = abs(@m.xu1.xin.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu1.xin.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let kp2 = abs(@m.xu2.xin.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xin.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let kn2 = abs(@m.xu2.xin.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xin.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let kp3 = abs(@m.xu2.xout.xbuffer.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xout.xbuffer.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let kn3 = abs(@m.xu2.xout.xbuffer.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xout.xbuffer.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let pair_room = min(min(min(hp1, hn1), min(hp2, hn2)), min(hp3, hn3))
 let cascode_room = min(min(min(kp1, kn1), min(kp2, kn2)), min(kp3, kn3))
 let headroom = 1e3*min(pair_room, cascode_room)

@@ -2,48 +2,45 @@ buffer loop gain, broken at fb
 vdd1 vd1 0 {vdd}
 vdd2 vd2 0 {vdd}
 vdd3 vd3 0 {vdd}
-vdd4 vd4 0 {vdd}
 vy y 0 {vref}
 vac drive 0 dc 0 ac 1
 
 * X1 with the plate load
-xu1 vd1 0 y x1 fb1 gp1 gn1 vcp1 vcn1 ib1 cfoa_input wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10
-+ wkp=40 lkp=1 wkn=40 lkn=1 iq=2 itail=4 wi=80 li=2 wc=26 lsink=20
+xu1 vd1 0 y x1 fb1 z1 ib1 ibm1 cfoa_node
 iib1 ib1 0 1u
+iibm1 ibm1 0 1u
 lb1 x1 fb1 1e6
 cb1 fb1 drive 1
-rx1 x1 plate 30
+vz1 z1 y 0
+
+* X2 with R2, W2 closed
+xu2 vd2 0 y x2 fb2 z2 w2a w2a ib2 ibm2 ib3 cfoa_cap
+iib2 ib2 0 1u
+iibm2 ibm2 0 1u
+iib3 ib3 0 1u
+lb2 x2 fb2 1e6
+cb2 fb2 drive 1
+vz2 z2 y 0
+
+* W2 with R1, X2 closed
+xu3 vd3 0 y x2b x2b z3 w2 fb3 ib4 ibm3 ib5 cfoa_cap
+iib4 ib4 0 1u
+iibm3 ibm3 0 1u
+iib5 ib5 0 1u
+lb3 w2 fb3 1e6
+cb3 fb3 drive 1
+vz3 z3 y 0
+
+* the drawn core as the load, with q and c on the reference
+* A second core loads the closed buffer of each U2 copy.
+xcore plate x1 y y x2 w2 vd2 0 gcm_core
+xcore2 y y y y x2b w2a vd3 0 gcm_core
 cplate plate 0 2p
 rplate plate y 20k
 
-* Z1 copy, which makes the X1 cascode gates
-xz1 vd4 0 gp1 gn1 vcp1 vcn1 z1 ibm1 cfoa_mirror wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10
-+ wkp=40 lkp=1 wkn=40 lkn=1
-iibm1 ibm1 0 1u
-vz1 z1 y 0
-
-* X2 with R2
-xu2 vd2 0 y x2 fb2 gp2 gn2 vcp2 vcn2 ib2 cfoa_input wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
-+ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.3 itail=2 kab=3 wc=26 wi=40 li=8 lsink=20 ltop=8
-iib2 ib2 0 1u
-lb2 x2 fb2 1e6
-cb2 fb2 drive 1
-xr2 x2 y 0 sky130_fd_pr__res_high_po w=0.35 l=1006
-
-* Z2 copy, whose cascode gates serve X2 and W2
-xz2 vd4 0 gp2 gn2 vcp2 vcn2 z2 ibm2 cfoa_mirror wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
-+ wkp=4 lkp=2 wkn=8 lkn=1
-iibm2 ibm2 0 1u
-vz2 z2 y 0
-
-* W2 with R1
-xw2 vd3 0 y w2 fb3 vcp2 vcn2 ib3 cfoa_output wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 iq=1 itail=4 kab=2
-iib3 ib3 0 1u
-lb3 w2 fb3 1e6
-cb3 fb3 drive 1
-xr1 w2 y 0 sky130_fd_pr__res_high_po w=0.35 l=19.56
-
 .include cells/cfoa_output.spice
+.include cells/cfoa_node.spice
+.include cells/cfoa_cap.spice
 
 .control
 op

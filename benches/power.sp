@@ -13,7 +13,8 @@ xdut vdd 0 ibias plate ganocap
 .option itl1=1000
 
 .include cells/cfoa_output.spice
-.include cells/cfoa.spice
+.include cells/cfoa_node.spice
+.include cells/cfoa_cap.spice
 .include cells/ganocap.spice
 
 .control

@@ -13,7 +13,8 @@ xdut vdd 0 ibias plate ganocap
 .option itl1=1000
 
 .include cells/cfoa_output.spice
-.include cells/cfoa.spice
+.include cells/cfoa_node.spice
+.include cells/cfoa_cap.spice
 .include cells/ganocap.spice
 
 .control
@@ -21,10 +22,10 @@ xdut vdd 0 ibias plate ganocap
 set pdevices = ( xu1.xin.xmp xu1.xin.xmkp xu2.xin.xmp xu2.xin.xmkp xu2.xout.xbuffer.xmp xu2.xout.xbuffer.xmkp xu1.xz.xmp xu1.xz.xmkp xu2.xz.xmp xu2.xz.xmkp )
 set ndevices = ( xu1.xin.xmn xu1.xin.xmkn xu2.xin.xmn xu2.xin.xmkn xu2.xout.xbuffer.xmn xu2.xout.xbuffer.xmkn xu1.xz.xmn xu1.xz.xmkn xu2.xz.xmn xu2.xz.xmkn )
 foreach dev $pdevices
-  save @m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+  save @m.xdut.xopen.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xopen.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 end
 foreach dev $ndevices
-  save @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+  save @m.xdut.xopen.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xopen.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 end
 
 dc vref 1.2 1.5 0.05
@@ -32,14 +33,14 @@ dc vref 1.2 1.5 0.05
 * least |Vds| - |Vdsat| of any device over the sweep
 let headroom = 1e3
 foreach dev $pdevices
-  let room = 1000*vecmin(abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+  let room = 1000*vecmin(abs(@m.xdut.xopen.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xopen.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
   echo "$dev: $&room mV"
   if room < headroom
     let headroom = room
   end
 end
 foreach dev $ndevices
-  let room = 1000*vecmin(abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
+  let room = 1000*vecmin(abs(@m.xdut.xopen.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xopen.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]))
   echo "$dev: $&room mV"
   if room < headroom
     let headroom = room

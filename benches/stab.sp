@@ -11,7 +11,7 @@ ibias1 vdd ib1 10u
 rbias1 vdd ib1 20meg
 xrs1 ref p1 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
 cload1 p1 0 2p
-xd1 vdd 0 ib1 p1 c1 c1 x1 fb1 x2_1 x2_1 w2_1 w2_1 ganocap_core
+xd1 vdd 0 ib1 p1 c1 c1 x1 fb1 x2_1 x2_1 w2_1 w2_1 ganocap_open
 lbreak1 x1 fb1 1g
 cbreak1 fb1 test 1
 
@@ -20,7 +20,7 @@ ibias2 vdd ib2 10u
 rbias2 vdd ib2 20meg
 xrs2 ref p2 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
 cload2 p2 0 2p
-xd2 vdd 0 ib2 p2 c2 c2 x1_2 x1_2 x2 fb2 w2_2 w2_2 ganocap_core
+xd2 vdd 0 ib2 p2 c2 c2 x1_2 x1_2 x2 fb2 w2_2 w2_2 ganocap_open
 lbreak2 x2 fb2 1g
 cbreak2 fb2 test 1
 
@@ -29,7 +29,7 @@ ibias3 vdd ib3 10u
 rbias3 vdd ib3 20meg
 xrs3 ref p3 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
 cload3 p3 0 2p
-xd3 vdd 0 ib3 p3 c3 c3 x1_3 x1_3 x2_3 x2_3 w2 fb3 ganocap_core
+xd3 vdd 0 ib3 p3 c3 c3 x1_3 x1_3 x2_3 x2_3 w2 fb3 ganocap_open
 lbreak3 w2 fb3 1g
 cbreak3 fb3 test 1
 
@@ -38,7 +38,7 @@ ibias4 vdd ib4 10u
 rbias4 vdd ib4 20meg
 xrs4 ref p4 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
 cload4 p4 0 2p
-xd4 vdd 0 ib4 p4 c4 y4 x1_4 x1_4 x2_4 x2_4 w2_4 w2_4 ganocap_core
+xd4 vdd 0 ib4 p4 c4 y4 x1_4 x1_4 x2_4 x2_4 w2_4 w2_4 ganocap_open
 lbreak4 c4 y4 1g
 cbreak4 y4 test 1
 
@@ -46,7 +46,8 @@ cbreak4 y4 test 1
 .option itl1=1000
 
 .include cells/cfoa_output.spice
-.include cells/cfoa.spice
+.include cells/cfoa_node.spice
+.include cells/cfoa_cap.spice
 .include cells/ganocap.spice
 
 .control

@@ -38,3 +38,14 @@ def capacitance(freq, z, f):
     """Parallel-model capacitance Im(1/z)/omega at frequency f."""
     admittance = at(freq, 1 / z, f)
     return admittance.imag / (2 * np.pi * f)
+
+
+def turns_inductive(freq, z):
+    """Lowest frequency where Im(z) turns from negative to positive, on a log frequency axis."""
+    reactance = z.imag
+    rising = np.nonzero((reactance[:-1] < 0) & (reactance[1:] >= 0))[0]
+    if rising.size == 0:
+        raise MeasurementError(f"the impedance never turns inductive from {freq[0]:g} to {freq[-1]:g} Hz")
+    k = rising[0]
+    fraction = reactance[k] / (reactance[k] - reactance[k + 1])
+    return float(np.exp(np.log(freq[k]) + fraction * np.log(freq[k + 1] / freq[k])))

@@ -29,21 +29,21 @@ def ac(folder):
     emit("phase_max_wide_deg", high)
     emit("rnet_100k_ohm", impedance.at(freq, vectors["zin"], 100e3).real)
     emit("g_2k_ns", impedance.at(freq, 1 / vectors["zin"], 2e3).real * 1e9)
+    emit("f_inductive_khz", impedance.turns_inductive(freq, vectors["zin"]) / 1e3)
 
 
 # noise groups, by instance path; the first match wins
 NOISE_GROUPS = [
     ("rs", "xrs."),
-    ("bias", "xdut.xcore.xbias."),
-    ("x1", "xdut.xcore.xu1.xin."),
-    ("z1", "xdut.xcore.xu1.xz."),
-    ("w1", "xdut.xcore.xu1.xout."),
-    ("x2", "xdut.xcore.xu2.xin."),
-    ("z2", "xdut.xcore.xu2.xz."),
-    ("w2", "xdut.xcore.xu2.xout."),
-    ("rx1", "xdut.xcore.xrx1."),
-    ("r1", "xdut.xcore.xr1"),
-    ("r2", "xdut.xcore.xr2"),
+    ("bias", "xdut.xopen.xbias."),
+    ("x1", "xdut.xopen.xu1.xin."),
+    ("z1", "xdut.xopen.xu1.xz."),
+    ("x2", "xdut.xopen.xu2.xin."),
+    ("z2", "xdut.xopen.xu2.xz."),
+    ("w2", "xdut.xopen.xu2.xout."),
+    ("rx1", "xdut.xopen.xcore.xrx1."),
+    ("r1", "xdut.xopen.xcore.xr1"),
+    ("r2", "xdut.xopen.xcore.xr2"),
     ("other", ""),
 ]
 

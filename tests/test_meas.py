@@ -42,6 +42,17 @@ def test_reversed_sign_reads_plus_90():
     assert impedance.capacitance(freq, vectors["zin"], 10e3) == pytest.approx(-1e-9, rel=1e-4)
 
 
+def test_series_inductance_turns_inductive_at_resonance():
+    freq, vectors = read(CASES / "ac_1n_series_l.txt", ["zin"])
+    assert impedance.turns_inductive(freq, vectors["zin"]) == pytest.approx(300e3, rel=0.005)
+
+
+def test_pure_capacitor_never_turns_inductive():
+    freq, vectors = read(CASES / "ac_ideal_1n.txt", ["zin"])
+    with pytest.raises(MeasurementError):
+        impedance.turns_inductive(freq, vectors["zin"])
+
+
 def test_band_outside_sweep_fails():
     freq, vectors = read(CASES / "ac_ideal_1n.txt", ["zin"])
     with pytest.raises(MeasurementError):

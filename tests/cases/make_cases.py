@@ -14,6 +14,7 @@ C_PLATE = 1e-9
 C1 = 20e-12
 R_PARALLEL = 1.6e6
 R_SOURCE = 20e3
+L_SERIES = 1 / ((2 * np.pi * 300e3) ** 2 * C_PLATE)  # resonates with 1 nF at 300 kHz
 
 
 def write(name, scale_name, scale, columns):
@@ -39,6 +40,7 @@ def impedance_cases():
     write("ac_ideal_1n.txt", "frequency", freq, {"zin": 1 / (s * C_PLATE), "zc1": c1})
     write("ac_1n_1m6.txt", "frequency", freq, {"zin": 1 / (s * C_PLATE + 1 / R_PARALLEL), "zc1": c1})
     write("ac_reversed.txt", "frequency", freq, {"zin": -1 / (s * C_PLATE), "zc1": c1})
+    write("ac_1n_series_l.txt", "frequency", freq, {"zin": 1 / (s * C_PLATE) + s * L_SERIES + 10, "zc1": c1})
 
 
 def noise_cases():
@@ -51,11 +53,11 @@ def noise_group_case():
     freq = np.logspace(0, 6, 301)
     flat = np.ones(freq.size)
     write("noise_groups.txt", "frequency", freq, {
-        "onoise.m.xdut.xcore.xu2.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5": 30e-9 * flat,
-        "onoise.m.xdut.xcore.xu2.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5.id": 30e-9 * flat,
-        "onoise.m.xdut.xcore.xu2.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5.1overf": 0 * flat,
-        "onoise_r.xdut.xcore.xr2a.rbody": 40e-9 * flat,
-        "onoise_r.xdut.xcore.xr2a.rbody_thermal": 40e-9 * flat,
+        "onoise.m.xdut.xopen.xu2.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5": 30e-9 * flat,
+        "onoise.m.xdut.xopen.xu2.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5.id": 30e-9 * flat,
+        "onoise.m.xdut.xopen.xu2.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5.1overf": 0 * flat,
+        "onoise_r.xdut.xopen.xcore.xr2_1.rbody": 40e-9 * flat,
+        "onoise_r.xdut.xopen.xcore.xr2_1.rbody_thermal": 40e-9 * flat,
         "onoise_spectrum": 50e-9 * flat,
     })
 

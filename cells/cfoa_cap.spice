@@ -1,0 +1,21 @@
+* cfoa_cap: U2, the capacitor CFOA, with X2, its Z2 copy into C1 and the W2 buffer
+.include gcm_miller.spice
+
+.subckt cfoa_cap vdd vss y x fbx z w fbw ibx ibm ibw
+
+* X2 drives R2
+* 1 MOhm degeneration and 0.3 uA in the output pair set Z2's noise, offset and delay.
+* lnn=4 on the nmos pair for flicker; W=8 L=4 loads gn enough to take the X2 margin
+* below 45 degrees. The Miller caps keep the size of their twins in gcm_core.
+xin vdd vss y x fbx gp gn vcp vcn ibx cfoa_input wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
++ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.3 itail=2 kab=3 wc={wc_x2} wi=40 li=8 lsink=20 ltop=8
+
+* Z2 charges C1 with 1/K of the plate current
+xz vdd vss gp gn vcp vcn z ibm cfoa_mirror wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
++ wkp=4 lkp=2 wkn=8 lkn=1
+
+* W2 drives R1
+* Its wide cascodes run from Z2's gates. W carries no copy, so only headroom matters there.
+xout vdd vss z w fbw vcp vcn ibw cfoa_output
+
+.ends cfoa_cap
