@@ -4,7 +4,8 @@
 .subckt gcm_core plate x1 c q x2 w2 vdd vss
 
 * w=5.73: about 100 Ohm, mostly heads; a w=0.35 section would have 1.4 kOhm of heads alone
-xrx1 x1 plate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+* l=0.51 rather than 0.5, because Magic reads the body 0.16 shorter from GDS and wants 0.35 of it
+xrx1 x1 plate vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * C1, 20 pF (20.06 pF at tt), bottom plate on vss
 xc1 c vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
