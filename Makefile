@@ -41,3 +41,9 @@ check: test signoff
 # measurement test cases are generated, never edited
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+.PHONY: gds
+
+# the drawn core
+gds:
+	$(PYTHON) layout/gcm_core.py
