@@ -42,8 +42,11 @@ check: test signoff
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
-.PHONY: gds
+.PHONY: gds layout-png
 
-# the drawn core
+# the drawn core and its picture
 gds:
 	$(PYTHON) layout/gcm_core.py
+
+layout-png: gds
+	$(PYTHON) layout/render.py
