@@ -41,3 +41,12 @@ check: test signoff
 # measurement test cases are generated, never edited
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+.PHONY: gds layout-png
+
+# the drawn core and its picture
+gds:
+	$(PYTHON) layout/gcm_core.py
+
+layout-png: gds
+	$(PYTHON) layout/render.py
