@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed by reading and hand calculation before any circuit was drawn, and a
 second reading of the plan and the specification added two start-up cases (11 and 12).
-Every fault below was folded into the design. The last column names the bench or test
-that now covers the case, or says plainly that none does yet.
+The first cut was then reviewed from its netlists and waveforms (13 to 17), and the change
+that draws the passive core by reading (18 to 20). Cases 21 and 22 are large-signal faults
+found while closing the corners. Every fault below was folded into the design. The last
+column names the bench or test that now covers the case, or says plainly that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +117,75 @@ that now covers the case, or says plainly that none does yet.
        of vdd, where the PMOS-input buffers still work, and leaks under 0.1 nA at 1.5 V.
      - ``startup`` copy d (c held at vdd until the bias arrives, row startup_c_at_vdd),
        ``bias`` (rows clamp_threshold, clamp_in_buffer_range, clamp_current, c_leak_high)
+   * - 13
+     - 1 V of ripple on vdd reaches the plate at about -42 dB at 1 kHz and -26 dB at 10 kHz (tt).
+       X2's Miller cap to pt carries the ripple because pt follows vdd, and Z2 copies its
+       current into C1, while its twin on c returned to vss.
+     - serious
+     - The pt twin returns to vdd, the f2 twin to vss.
+     - ``psrr`` at every corner and both reference ends (rows psrr_1k, at least 60 dB, and
+       psrr_10k, at least 40 dB)
+   * - 14
+     - U1's W stage was instanced with its bias input on vdd, so its gates and output floated
+       and a layout would draw its devices for nothing.
+     - moderate
+     - The node CFOA (cfoa_node) has no W stage. Removing it exposed case 22.
+     - every bench that starts from an operating point (rows ending in c_on_plate)
+   * - 15
+     - The block benches repeated the cells' instance parameters by hand, so a resize of X2 or
+       Z2 left the block rows judging the old sizes.
+     - moderate
+     - Each size lives in cfoa_node or cfoa_cap. The block benches instance those cells, with
+       the X stage as the master of its Z copy and the drawn core as the load.
+     - ``buffer``, ``buffer_loop``, ``mirror``, ``mirror_z1``; the planted fault
+       tests/faults/z2_sized_as_z1.patch must fail z2_gain
+   * - 16
+     - Above about 300 kHz the plate impedance turns inductive, so the filter's attenuation
+       there is set by X1's output impedance, not by 1 nF.
+     - minor
+     - No change to the band. The frequency is printed.
+     - ``ac`` (f_inductive_khz, no row)
+   * - 17
+     - A footprint estimate from the netlist gives about half the area of a 1 nF MOS capacitor
+       with a MIM above it.
+     - moderate
+     - The passive core is drawn first, to measure its area.
+     - ``signoff run signoff/gcm_core.toml`` (gcm_core.area_um2)
+   * - 18
+     - Once the core is drawn, every locked row simulates its extraction, so a slip in the
+       core's schematic reaches only lvs, and a single dropped twin fails no locked row.
+     - serious
+     - Slips in the core are patches to the layout script, judged by lvs. The circuit fault
+       goes into a block that stays schematic.
+     - tests/faults/r1_unit_open.patch (must fail lvs), tests/faults/z2_sized_as_z1.patch
+       (must fail z2_gain)
+   * - 19
+     - Shorting the Z2 cascode gate also hits X2 and W2, which share vcp and vcn. It is a gross DC
+       fault, and the model, fitted from the same block, would move with the transistors.
+     - serious
+     - The model's fault must be a slip that only Z2 or c sees, caught on the fitted Gp.
+     - not built yet: the model and its fault are listed in signoff/pending
+   * - 20
+     - The twins sit in the drawn core and X2's Miller caps in a schematic cell. 30 um caps
+       against 26 um twins take K to about 48.3 and supply rejection above 8 kHz to about
+       33 dB, and every locked row still passes.
+     - serious
+     - Both sizes come from one parameter, wc_x2 in cells/gcm_miller.spice, which the layout
+       script reads too.
+     - ``psrr`` (psrr_10k), lvs of gcm_core against its schematic
+   * - 21
+     - A 3 uA, 200 ns pulse into x2 leaves X2 in a 400 kHz limit cycle at ss_cold with every
+       small-signal margin above 45 degrees. Behind 1 MOhm the output-pair gates swing from
+       rail to rail and the class-AB branch cannot slew them back in time.
+     - serious
+     - Branch current kab=5 in X2. Rx2 at 200 kHz then misses its 10 kOhm line at ss_hot,
+       which is listed.
+     - ``recover`` at every corner and both reference ends (30 uA into and out of x2);
+       ``startup`` copy d at ss_cold
+   * - 22
+     - With the unused W stage gone from q, a 30 uA pulse into w2 at tt (100 uA at ss_cold and
+       ff_hot) leaves W2 in a 10 MHz limit cycle of 1.3 V: its large-signal gm lifts the
+       crossover to where the light q node adds a pole.
+     - serious
+     - Twice the degeneration in W2's output pair (lrp = lrn = 20).
+     - ``recover`` (300 uA into and out of w2 and q); ``startup`` copies c and d

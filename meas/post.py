@@ -33,6 +33,8 @@ def ac(folder):
 
 
 # noise groups, by instance path; the first match wins
+# The drawn core comes back from extraction with numbered devices, so Rx1, R1 and R2 are
+# one group.
 NOISE_GROUPS = [
     ("rs", "xrs."),
     ("bias", "xdut.xopen.xbias."),
@@ -41,9 +43,7 @@ NOISE_GROUPS = [
     ("x2", "xdut.xopen.xu2.xin."),
     ("z2", "xdut.xopen.xu2.xz."),
     ("w2", "xdut.xopen.xu2.xout."),
-    ("rx1", "xdut.xopen.xcore.xrx1."),
-    ("r1", "xdut.xopen.xcore.xr1"),
-    ("r2", "xdut.xopen.xcore.xr2"),
+    ("core", "xdut.xopen.xcore."),
     ("other", ""),
 ]
 

@@ -82,7 +82,7 @@ def test_noise_groups_split_the_total(tmp_path, capsys):
     band = math.sqrt(200e3 - 10)
     assert figures["vn_rms_uv"] == pytest.approx(50e-3 * band, rel=1e-5)
     assert figures["vn_z2_uv"] == pytest.approx(30e-3 * band, rel=1e-5)
-    assert figures["vn_r2_uv"] == pytest.approx(40e-3 * band, rel=1e-5)
+    assert figures["vn_core_uv"] == pytest.approx(40e-3 * band, rel=1e-5)
     assert figures["vn_x2_uv"] == 0
 
 

@@ -95,7 +95,7 @@ project's sign-off tool: it runs every bench at every corner and holds each figu
 specification, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list in `signoff/pending`.
 
-    python3 -m pip install numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+    python3 -m pip install numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.12
     make check
 
 `make check` runs the measurement tests and `signoff run` on every configuration in

@@ -68,6 +68,28 @@ L=4 gives 47.7 degrees at tt and 45.9 degrees at ss_cold.
 the X2 margin fell to 41 degrees (`stab`) and 30 um caps gave back only 44.6 degrees at
 ss_cold, while the ss_hot phase fell below -90 degrees. The pair is back at W=4 L=2.
 
+**X2 limit cycle at ss_cold.** A 3 uA, 200 ns current pulse into x2 left X2 in a 400 kHz
+limit cycle of 0.42 V peak-to-peak at ss_cold, with both output-pair gates swinging from rail
+to rail, although the small-signal X2 margin was 46 degrees. It showed first as the `startup`
+copy that starts with c at vdd, at ss_cold and 1.5 V, which never settled. The design of commit
+e2345b1 does the same under the same pulse, so the fault is older than the change that
+revealed it. Behind 1 MOhm of degeneration the gates must move by volts for a few uA, and with
+kab=3 the class-AB branch cannot slew them back before x2 overshoots. kab=5 ends the cycle at
+every corner under pulses up to 30 uA, and kab=4 did not at ss_cold. The extra branch current costs X2
+loop gain near 200 kHz, so Rx2 there rises from 7.1 kOhm to 12.5 kOhm at ss_hot (`buffer`), past its
+10 kOhm budget line. The `recover` bench now pulses x2 at every corner. Figures from hand-run
+decks of X2 with its core load, and from `recover`.
+
+**W2 limit cycle once q lost its gate load.** With the node CFOA's unused W stage removed, the
+`startup` copies that start late or with c at vdd ended in a 10 MHz limit cycle of 1.3 V on w2
+and q at tt and 1.2 V, and a 200 ns pulse into w2 started the same cycle (30 uA at tt, 100 uA
+at ss_cold and ff_hot). The unused stage had hung its W=80 L=4 input gate on q, and that capacitance held
+W2's load resistive above its crossover. Without it, W2's output current in a large swing
+raises its gm until the loop crosses where the light q node adds its pole. Twice the
+degeneration in the W2 output pair (lrp = lrn = 20) bounds that gm, and W2 recovers from
+300 uA pulses into w2 and q and 30 uA into x2 at every corner (`recover`). A 200 fF capacitor on
+q also ended the cycle in the hand runs and was not taken.
+
 ## Z mirror (cfoa_mirror)
 
 **Parameter named ln.** ngspice reads `ln` in an expression as its logarithm, so `l={ln}`
@@ -108,6 +130,21 @@ commit 45e586a).
 **Floating cascode gates in the loop bench.** After the change the first `buffer_loop` run
 read -70 dB of loop gain, because vcp and vcn were left floating in the bench. The buffer
 benches now contain the Z mirrors that make those gates.
+
+## Passive core (gcm_core)
+
+**Rx1 body too narrow for Magic.** The first drawn Rx1 (w=5.73, l=0.5) failed Magic's full DRC
+with a body width of 0.34 um against 0.35, because Magic reads the body 0.16 um shorter from
+GDS. The kit's own generator cell of that size fails the same way. Rx1 is drawn at l=0.51,
+about 0.5 Ohm more.
+
+**Capacitance of a full met4 cover.** With the MIM top plates covered in met4 as the kit's cells
+draw them, the extraction put 934 fF on c to vss and 61 fF on c to vdd, about 4.5% of each
+capacitor. Magic's sky130A rules leave capm out of the layer order and count met4 over capm as
+met4 to met3, which the capm plate shields in silicon. The top plates are now met4 strips over
+rows of via3, which leaves 164 fF and 17 fF (`signoff run signoff/gcm_core.toml`, wiring_fF
+238). That wiring and what is left of the overcount raise K_eff by
+about 0.9% at tt (`ac`, 51.06 extracted against 50.62 on the schematic).
 
 ## Measurements
 
