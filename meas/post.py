@@ -27,6 +27,7 @@ def ac(folder):
     low, high = impedance.phase_range(freq, vectors["zin"], 2e3, 200e3)
     emit("phase_min_wide_deg", low)
     emit("phase_max_wide_deg", high)
+    emit("phase_100k_deg", float(impedance.phase_deg(impedance.at(freq, vectors["zin"], 100e3))))
     emit("rnet_100k_ohm", impedance.at(freq, vectors["zin"], 100e3).real)
     emit("g_2k_ns", impedance.at(freq, 1 / vectors["zin"], 2e3).real * 1e9)
     emit("f_inductive_khz", impedance.turns_inductive(freq, vectors["zin"]) / 1e3)
