@@ -50,3 +50,34 @@ gds:
 
 layout-png: gds
 	$(PYTHON) layout/render.py
+
+.PHONY: crossings
+
+# Crossings that CI does not run, one run folder per crossing and bench
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_BENCHES := bias buffer buffer_loop mirror mirror_z1 recover ac dc psrr stab startup
+CROSSING_REFS := --at vref=1.2,1.5
+CROSSINGS := ff_3v0_85c ss_3v6_m40c ss_lowrc_m40c ss_lowrc_85c ff_highrc_85c ff_highrc_m40c
+
+crossing.ff_3v0_85c := --corner ff_hot --at vdd=3.0
+crossing.ss_3v6_m40c := --corner ss_cold --at vdd=3.6
+crossing.ss_lowrc_m40c := --corner ss_lowrc
+crossing.ss_lowrc_85c := --corner ss_lowrc --at temp=85
+crossing.ff_highrc_85c := --corner ff_highrc
+crossing.ff_highrc_m40c := --corner ff_highrc --at temp=-40
+
+# The bias bench does not read vref, so it runs once.
+define crossing_run
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $(2) $(crossing.$(1)) $(if $(filter bias,$(2)),,$(CROSSING_REFS)) \
+	  --samples 0 -j 3 --out build/crossings/$(1)/$(2) > build/crossings/$(1)/$(2).txt 2>&1 \
+	  || echo "$(1) $(2)" >> build/crossings/failed
+
+endef
+
+crossings: gds
+	rm -rf build/crossings
+	mkdir -p $(addprefix build/crossings/,$(CROSSINGS))
+	git rev-parse HEAD > build/crossings/commit
+	$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(call crossing_run,$(crossing),$(bench))))
+	@grep -h '^row ' $(foreach crossing,$(CROSSINGS),build/crossings/$(crossing)/*.txt) | grep -v ', met' || true
+	@if [ -s build/crossings/failed ]; then echo "crossings: failed runs:"; cat build/crossings/failed; exit 1; fi
