@@ -54,6 +54,8 @@ layout-png: gds
 .PHONY: crossings
 
 # Crossings that CI does not run, one run folder per crossing and bench
+# signoff sim exits non-zero on a missed row as well as on a failed run, so both land in
+# build/crossings/failed and the target fails after every run has been made.
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSING_BENCHES := bias buffer buffer_loop mirror mirror_z1 recover ac dc psrr stab startup
 CROSSING_REFS := --at vref=1.2,1.5
@@ -80,4 +82,4 @@ crossings: gds
 	git rev-parse HEAD > build/crossings/commit
 	$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(call crossing_run,$(crossing),$(bench))))
 	@grep -h '^row ' $(foreach crossing,$(CROSSINGS),build/crossings/$(crossing)/*.txt) | grep -v ', met' || true
-	@if [ -s build/crossings/failed ]; then echo "crossings: failed runs:"; cat build/crossings/failed; exit 1; fi
+	@if [ -s build/crossings/failed ]; then echo "crossings: runs that missed a row or could not run:"; cat build/crossings/failed; exit 1; fi
