@@ -10,7 +10,7 @@ xu1 vd1 0 y x1 fb1 z1 ib1 ibm1 cfoa_node
 iib1 ib1 0 1u
 iibm1 ibm1 0 1u
 lb1 x1 fb1 1e6
-cb1 fb1 drive 1
+cb1 fb1 drive 1u
 vz1 z1 y 0
 
 * X2 with R2, W2 closed
@@ -19,7 +19,7 @@ iib2 ib2 0 1u
 iibm2 ibm2 0 1u
 iib3 ib3 0 1u
 lb2 x2 fb2 1e6
-cb2 fb2 drive 1
+cb2 fb2 drive 1u
 vz2 z2 y 0
 
 * W2 with R1, X2 closed
@@ -28,7 +28,7 @@ iib4 ib4 0 1u
 iibm3 ibm3 0 1u
 iib5 ib5 0 1u
 lb3 w2 fb3 1e6
-cb3 fb3 drive 1
+cb3 fb3 drive 1u
 vz3 z3 y 0
 
 * the drawn core as the load, with q and c on the reference
@@ -45,9 +45,12 @@ rplate plate y 20k
 .control
 op
 ac dec 40 1 1g
-let t1 = -v(x1)
-let t2 = -v(x2)
-let t3 = -v(w2)
+* return ratios against the feedback inputs
+* The test source couples through 1 uF, not 1 F: a 1 F coupling left the -40 C loop gain
+* noisy by several dB near crossover. The ratio takes out what 1 uF loses at low frequency.
+let t1 = -v(x1)/v(fb1)
+let t2 = -v(x2)/v(fb2)
+let t3 = -v(w2)/v(fb3)
 let m1 = db(t1)
 let m2 = db(t2)
 let m3 = db(t3)

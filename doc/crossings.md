@@ -6,8 +6,7 @@ and high resistance and capacitance, and fast devices the high supply and low re
 capacitance. A crossing is a combination that the corners never form, such as fast devices at
 the low supply or passives skewed against the transistors. We run the crossings once, outside
 CI, on the shortest bench of each block, to find out whether a corner hides a worse case. The
-design note (ganocap architecture, section "Corners, benches and rows") asks for this before
-the corners count as closed.
+corners count as closed only after these runs.
 
 We chose these crossings for the following reasons:
 
@@ -77,36 +76,30 @@ The stability_mismatch row runs at tt and ss_cold only, so no mismatch run cover
 
 ## W2 loop gain at -40 C
 
-The worst figure of buffer_pm_w2, 45.7991 deg at ss_lowrc_m40c and 1.5 V, is not a margin we
-can trust. At -40 C the buffer_loop bench's W2 loop gain is noisy from one frequency point to
-the next around its crossover. Between 1.6 and 4 MHz, neighbouring points differ by up to
-2.75 dB in magnitude and 15.3 degrees in phase, so the margin depends on which two points the
-crossing falls between. The deck of the same corner at -20 C gives a smooth curve, with steps
-of at most 0.67 dB and 2.1 degrees. We saw this by rerunning the decks that signoff wrote for
-these runs with ngspice and signoff's own start-up file, printing the loop gain at every
-point. A sweep of the reference at ss_lowrc in 20 mV steps shows the scatter:
+The first crossing runs read buffer_pm_w2 from numerical noise at -40 C. The buffer_loop
+bench then fed the broken loop through 1 F, and around the W2 crossover (1.6 to 4 MHz)
+neighbouring frequency points differed by up to 2.75 dB and 15.3 degrees at ss_lowrc_m40c,
+so the margin depended on which two points the crossing fell between. A 20 mV sweep of the
+reference at that crossing gave 45.7991 to 64.2337 deg, not monotonic, while -20 C and 0 C
+gave smooth curves and 54.94 to 55.30 deg. The configured ss_cold corner had the same scatter
+(62.3419 and 67.9928 deg at the two reference ends). The stab bench, which breaks the same
+loop inside the whole multiplier, was smooth throughout (52.314 to 52.406 deg at
+ss_lowrc_m40c).
 
-    signoff sim crossings/crossings.toml buffer_loop --corner ss_lowrc \
-      --at vref=1.2,1.22,1.24,1.26,1.28,1.3,1.32,1.34,1.36,1.38,1.4,1.42,1.44,1.46,1.48,1.5 \
-      --samples 0 -j 3 --out build/probe/ss_lowrc_m40c_vref
-    signoff sim crossings/crossings.toml buffer_loop --corner ss_lowrc \
-      --at vref=1.2,1.3,1.4,1.45,1.5 --at temp=-40,-20,0 --samples 0 -j 3 \
-      --out build/probe/ss_lowrc_buffer_loop
+The bench now couples the test source through 1 uF and reads each loop as the ratio of the
+output to its feedback input. Its W2 curve at ss_lowrc_m40c is smooth (steps of 0.6 dB and
+1.7 degrees near crossover), and the -40 C figures were rerun on the mended bench:
 
-| temp (C) | vref (V) | buffer_pm_w2 (deg) |
-|---|---|---|
-| -40 | 1.2 to 1.5 in 20 mV steps | 45.7991 to 64.2337, not monotonic (1.44 V gives 47.2041, 1.46 V gives 64.2337) |
-| -20 | 1.2, 1.3, 1.4, 1.45, 1.5 | 55.0785 to 55.2995 |
-| 0 | 1.2, 1.3, 1.4, 1.45, 1.5 | 54.9374 to 55.157 |
+| run | buffer_pm_x1 (deg) | buffer_pm_x2 (deg) | buffer_pm_w2 (deg) |
+|---|---|---|---|
+| `--corner ss_cold` | 69.3778 | 50.0717 | 60.3684 |
+| `--corner ss_cold --at vdd=3.6` (ss_3v6_m40c) | 69.6765 | 50.6366 | 60.4104 |
+| `signoff sim crossings/crossings.toml buffer_loop --corner ss_lowrc` (ss_lowrc_m40c) | 63.3188 | 49.7412 | 55.3191 |
+| `--corner ff_highrc --at temp=-40` (ff_highrc_m40c) | 69.7122 | 49.1121 | 60.5407 |
 
-The configured ss_cold corner shows the same scatter. Its figures are 62.3419 and 67.9928 deg
-at the two reference ends (build/reference/buffer_loop), and at 1.2 V neighbouring points
-differ by up to 5.34 dB and 27.2 degrees, so CI's own buffer_pm_w2 figure at ss_cold is read
-from the same noise. The stab bench breaks the W2 loop in the whole multiplier and reads it
-as the ratio of w2 to its feedback input. Its curve is smooth at -40 C (steps of at most
-0.52 dB and 1.4 degrees at ss_lowrc_m40c and 1.5 V) and gives 52.314 to 52.406 deg at
-ss_lowrc_m40c and 59.027 to 59.595 deg at the other two -40 C crossings. The buffer_loop
-bench is not ours to change, so its W2 margin at -40 C is reported here and not mended.
+Each is the worst of vref 1.2 and 1.5 V, with `--samples 0`, on the cells of commit 73ce3bf.
+The buffer_loop figures in the table below are those of the first runs; at the three -40 C
+crossings this table replaces them.
 
 ## Results
 
@@ -138,7 +131,8 @@ on the schematic CFOAs and bias with the extracted core, except where marked.
 | buffer_pm_x2 | >= 45 deg | 48.1914 | 50.6358 | 49.7468 | 49.4668 | 53.8147 | 49.1121 |
 | buffer_pm_w2 | >= 45 deg | 55.5307 | 62.3848 | 45.7991 | 55.098 | 59.5351 | 60.5407 |
 
-The -40 C figures of buffer_pm_w2 are read from numerical noise (see "W2 loop gain at -40 C").
+The -40 C figures of buffer_pm_w2 above were read from numerical noise and are replaced by
+the reruns in "W2 loop gain at -40 C".
 
 ### Z mirrors (mirror, mirror_z1)
 

@@ -158,6 +158,13 @@ transient and read 1% low, so K read 51.0 against 50.5 from the `ac` bench. ngsp
 backward-Euler step after each breakpoint, so the trapezoid sum of the current no longer
 equals C dV over so short an edge. A 100 us ramp gives 50.5.
 
+**Loop gain read from numerical noise at -40 C.** The `buffer_loop` bench fed each broken loop
+through 1 F, and at -40 C the W2 loop gain near its crossover jumped by up to 2.75 dB and 15
+degrees between neighbouring frequency points, so buffer_pm_w2 read anywhere from 45.8 to 64.2
+degrees over a 20 mV sweep of the reference (crossing runs in doc/crossings.md). A coupling
+of 1 uF, with each loop read as the ratio of output to feedback input, gives a smooth curve
+and 55.3 degrees there.
+
 ## Output noise
 
 The integrated output noise at tt (`noise`, 10 Hz to 200 kHz) is still above its 40 uV limit
