@@ -10,8 +10,10 @@
 * kab=5: behind 1 MOhm the gates must swing volts for a few uA, and with kab=3 a 3 uA
 * pulse on x left X2 in a 400 kHz limit cycle at ss_cold. The extra branch current costs
 * loop gain, so Rx2 at 200 kHz rises past 10 kOhm at ss_hot.
+* ltop=6 moves the pole at d1 up for margin under mismatch. Larger Miller caps would do it
+* too, but they cost supply rejection at 1 kHz.
 xin vdd vss y x fbx gp gn vcp vcn ibx cfoa_input wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
-+ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.3 itail=2 kab=5 wc={wc_x2} wi=40 li=8 lsink=20 ltop=8
++ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.3 itail=2 kab=5 wc={wc_x2} wi=40 li=8 lsink=20 ltop=6
 
 * Z2 charges C1 with 1/K of the plate current
 xz vdd vss gp gn vcp vcn z ibm cfoa_mirror wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000

@@ -3,15 +3,17 @@
 .subckt cfoa_node vdd vss y x fbx z ibx ibm
 
 * X1 drives the plate through Rx1
+* L=2 on the output pair and its Z1 copy for the copy offset, which reaches the plate
+* through the 20 kOhm source resistor.
 * W=80 L=2 input pair: X1's voltage noise reaches the plate above the 8 kHz filter corner.
 * wc=26 holds the X1 loop margin at that gm. Wider X1 stages ended in a start-up limit cycle
 * at ss_cold, so every change here must rerun that case.
-xin vdd vss y x fbx gp gn vcp vcn ibx cfoa_input wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10
+xin vdd vss y x fbx gp gn vcp vcn ibx cfoa_input wp=40 lp=2 wn=20 lnn=2 lrp=10 lrn=10
 + wkp=40 lkp=1 wkn=40 lkn=1 iq=2 itail=4 kab=1 wc=26 wi=80 li=2 lsink=20 ltop=8
 
 * Z1 pulls the whole plate current out of q
 * The copy shares the output pair's sizes, and makes the X stage's cascode gates.
-xz vdd vss gp gn vcp vcn z ibm cfoa_mirror wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10
+xz vdd vss gp gn vcp vcn z ibm cfoa_mirror wp=40 lp=2 wn=20 lnn=2 lrp=10 lrn=10
 + wkp=40 lkp=1 wkn=40 lkn=1
 
 .ends cfoa_node

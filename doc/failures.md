@@ -68,6 +68,15 @@ L=4 gives 47.7 degrees at tt and 45.9 degrees at ss_cold.
 the X2 margin fell to 41 degrees (`stab`) and 30 um caps gave back only 44.6 degrees at
 ss_cold, while the ss_hot phase fell below -90 degrees. The pair is back at W=4 L=2.
 
+**X2 margin under mismatch.** With the X2 branch current at kab=5, the stab rows held
+nominally (46.7 degrees at tt) but one of the 30 mismatch samples at tt gave 44.8 degrees
+(`signoff run`, row stability_mismatch). Miller caps of 28 and 30 um raised the least sample to
+47.5 and 47.8 degrees but took psrr_1k at ss_hot to 59.7 and 58.6 dB, below 60 dB, and the
+200 kHz phase at ss_hot to -97.6 and -100.4 degrees. A top mirror at ltop=4 gave 48.6 degrees
+nominally but moved the X2 offset enough to take dc_error at tt to -20.4 mV. ltop=6 gives a
+least sample of 45.8 degrees with psrr_1k at 60.9 dB, and L=2 on X1's output pair and its Z1
+copy takes back some DC error (tt: -19.5 mV against -19.9 mV at L=1, 30 samples).
+
 **X2 limit cycle at ss_cold.** A 3 uA, 200 ns current pulse into x2 left X2 in a 400 kHz
 limit cycle of 0.42 V peak-to-peak at ss_cold, with both output-pair gates swinging from rail
 to rail, although the small-signal X2 margin was 46 degrees. It showed first as the `startup`
