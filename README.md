@@ -31,6 +31,75 @@ then sees Zin = Rnet + 1/(s K C1) with K = 1 + R2/R1 = 50. The bias block (gcm_b
 both CFOAs from the 10 uA bench current and holds two start-up aids on c: an injector that
 lifts c off 0 V and a clamp that pulls it down from near vdd.
 
+## Results
+
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit
+9c9077d (`signoff run signoff/ganocap.toml`, 433 s of simulation on 8 cores, the whole CI
+448 s). The corners are those of the specification: tt, ss at 3.0 V and -40 C and 85 C, and ff
+at 3.6 V and 85 C, with both reference ends where the row asks for them. The CFOAs and the
+bias block are schematics with junction areas and estimated wire loads. The passive core
+(gcm_core) is drawn, and every bench simulates its Magic extraction (capacitance only), so
+the K and phase rows are extracted figures. No figure comes from the model yet.
+
+| row | limit | worst over the corners | where | status |
+|---|---|---|---|---|
+| K_eff at 10 kHz, extracted core | 46 to 54 | 50.96 to 51.23 | ss_cold, ff_hot | met |
+| K_eff, 30 mismatch samples | 46 to 54 | 49.54 to 51.95 | tt | met |
+| phase, 2 to 100 kHz, extracted core | -96 to -84 deg | -90.79 to -89.78 deg | ss_hot, ss_cold | met |
+| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -99.87 deg | ss_hot, 1.5 V | not met |
+| noise, 10 Hz to 200 kHz | at most 40 uV | 41.28 uV | tt | not met |
+| spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 379.3 nV/rtHz | tt | not met |
+| DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | -19.51 mV | tt, 1.5 V | met |
+| settling of the 1.2 to 1.5 V step to 0.1% | at most 250 us | 179.8 us | ss_hot | met |
+| overshoot of that step | at most 2% | 0.0% | every corner | met |
+| k_tran, capacitive charge over C1 | 46 to 54 | 51.03 at tt, 50.91 to 51.19 | every corner | met |
+| power at 3.3 V | at most 250 uW | 158.0 uW | tt | met |
+| least phase margin of every loop | at least 45 deg | 47.29 deg (X2) | ss_cold | met |
+| least phase margin, 30 mismatch samples at tt and ss_cold | at least 45 deg | 45.79 deg | tt | met |
+| start-up from a 10 us or 1 ms ramp | at most 500 us | 172.5 us | ss_hot | met |
+| supply rejection at 1 kHz and 10 kHz | at least 60 and 40 dB | 60.89 and 44.31 dB | ss_hot, 1.5 V | met |
+| model filter corner | +/-5% | not built | | not met |
+
+The DC error row holds at 200 samples too. `make dc200` on commit 9c9077d, at tt (the row's
+worst corner at 30 samples), gives these figures:
+
+| reference | mean | sigma | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|
+| 1.2 V | -0.17 mV | 5.59 mV | -16.95 mV | 16.60 mV |
+| 1.5 V | -0.18 mV | 5.60 mV | -16.97 mV | 16.61 mV |
+
+The 30-sample figure (-19.51 mV) sits closer to the limit than the 200-sample one because its
+mean happens to fall 1.6 mV low. The largest shares of the sigma are the Z2 copy offset (K times
+4.2 nA through the 20 kOhm source, about 4.2 mV), the Z1 copy offset and the difference of the
+W2 and X2 offsets.
+
+Drawing the core moved K_eff up by 0.40 to 0.50 (0.8 to 1.0%) and the phase at 100 kHz by
++0.02 to +0.03 degrees at every corner and reference end. Most of the K step is the wiring
+capacitance that the extraction puts on c (238 fF on the whole core, 164 fF of it from c to
+vss), which C1 does not count. These figures come from `signoff sim signoff/ganocap.toml ac
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0`, run once with `--schematic` and once without,
+on commit 9c9077d. The plate impedance turns inductive between 229 kHz (ss_hot) and 288 kHz
+(ss_cold), so ganocap is a capacitor up to about 230 kHz.
+
+The project's own rows hold the start-up cases, the large-signal recovery and the blocks to
+their budgets. After every start-up run, in 10 mismatch samples at ss_cold too, the plate ends
+within 14 mV of the reference with c on the plate, and a 10 mV step then shows K from 49.1 to
+52.3. After 200 ns current pulses of 300 uA into w2 and q and 30 uA into x2, w2 and x2 are
+back within 0.33 mV of c 25 us later at every corner. Every X, W and Z device keeps at least
+351 mV of Vds - Vdsat over the reference range at ss_cold. The Z2 mirror's gain lies within
+0.03% of 1, but its noise (0.27 to 0.37 pA/rtHz at 1 kHz against 0.2), its quiescent offset
+(4.2 nA sigma against 2 nA) and X2's output resistance at 200 kHz (12.7 kOhm at ss_hot against
+10 kOhm) miss their budget lines. The corners were crossed once outside CI (fast devices at
+3.0 V, slow devices at 3.6 V, and the passives skewed against the transistors), and every row
+held there but z2_noise, as doc/crossings.md records. `signoff/pending` lists every row and
+part that is not met or not built, with its reason.
+
+The drawn core (doc/gcm_core_layout.png) takes 16,296 um2 (about 160 um by 102 um), passes
+Magic's and KLayout's DRC and netgen's LVS, and holds R2/R1 at 49.00 at tt, ss_cold and ff_hot
+(`signoff run signoff/gcm_core.toml`, SIGNOFF PASS in the same CI run).
+
+## Pins
+
 | pin | direction | range |
 |---|---|---|
 | plate | inout | 1.2 to 1.5 V DC, 2 pF load, fed through 20 kOhm |
@@ -46,51 +115,22 @@ lifts c off 0 V and a clamp that pulls it down from near vdd.
 | input buffer | cells/cfoa_input.spice | vdd vss y x fb gp gn vcp vcn ib | class-AB follower from Y to X: PMOS-input folded cascode, floating class-AB control, cascoded common-source output pair with poly degeneration |
 | mirror | cells/cfoa_mirror.spice | vdd vss gp gn vcp vcn z ib | cascoded 1:1 copy of the output pair into Z; makes the cascode gates for both |
 | output buffer | cells/cfoa_output.spice | vdd vss z w fb vcp vcn ib | the input buffer used from Z to W |
-| CFOA | cells/cfoa.spice | vdd vss y x fbx z w fbw ibx ibm ibw | the three stages, sized by instance parameters |
-| multiplier | cells/ganocap.spice | vdd vss ibias plate | bias, U1, U2, C1, R1, R2 and Rx1 |
+| node CFOA (U1) | cells/cfoa_node.spice | vdd vss y x fbx z ibx ibm | X1 and its Z1 copy, with their sizes; no W stage |
+| capacitor CFOA (U2) | cells/cfoa_cap.spice | vdd vss y x fbx z w fbw ibx ibm ibw | X2, its Z2 copy and W2, with their sizes |
+| passive core | cells/gcm_core.spice, layout/gcm_core.py | plate x1 c q x2 w2 vdd vss | Rx1, C1, the two Miller twins, and R1 and R2 from 28 equal half units in an ABBA array, drawn |
+| multiplier | cells/ganocap.spice | vdd vss ibias plate | bias, U1, U2 and the core |
 
 The buffers' feedback inputs (fb) are ports so that the stability bench can break each loop in
 place; ganocap ties them to their outputs. X2's Miller caps carry a current that Z2 would copy
-into C1, so two caps of the same size sit on c to take it back.
-
-## Results
-
-Every figure below comes from one `signoff run signoff/ganocap.toml` of commit a7f85f3
-(2026-12-25), on the schematic netlists with junction areas and estimated wire loads, at the
-four corners of the specification (tt; ss at 3.0 V and -40 C and 85 C; ff at 3.6 V and 85 C)
-and both reference ends where the row asks for them. The whole run took 2 min 25 s on 8 cores.
-No layout is drawn yet and no figure comes from the model.
-
-| row | limit | worst over the corners | where | status |
-|---|---|---|---|---|
-| K_eff at 10 kHz | 46 to 54 | 50.57 to 50.75 | every corner | met |
-| phase, 2 to 100 kHz | -96 to -84 deg | -90.67 to -89.87 deg | ss_hot, ss_cold | met |
-| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -93.71 to -89.87 deg | ss_hot, ss_cold | met |
-| noise, 10 Hz to 200 kHz | at most 40 uV | 41.97 uV | tt | not met |
-| spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 391.9 nV/rtHz | tt | not met |
-| DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | 16.63 mV | tt, 1.5 V | met |
-| settling of the 1.2 to 1.5 V step to 0.1% | at most 250 us | 178.4 us | ss_hot | met |
-| overshoot of that step | at most 2% | 0.0% | every corner | met |
-| k_tran, capacitive charge over C1 | 46 to 54 | 50.62 at tt, 50.54 to 50.73 | every corner | met |
-| power at 3.3 V | at most 250 uW | 154.6 uW | tt | met |
-| least phase margin of every loop | at least 45 deg | 45.9 deg (X2) | ss_cold | met |
-| start-up from a 10 us or 1 ms ramp | at most 500 us | 174.5 us | ss_hot | met |
-| model filter corner | +/-5% | not built | | not met |
-
-The project's own rows hold the start-up cases and the blocks to their budgets. After every
-start-up run the plate ends within 0.07 mV of the reference with c on the plate, and a 10 mV
-step then shows K from 50.52 to 50.69; with c held at vdd until the bias arrives the plate
-settles in at most 166 us. Every X, W and Z device keeps at least 351 mV of Vds - Vdsat over
-the reference range at ss_cold. The clamp starts at 1.64 V at ss_cold and 2.45 V at ff_hot,
-and the injector and clamp leak at most 0.15 pA into c at 1.5 V. The Z2 mirror's gain lies
-within 0.6% of 1 with at most 4.7 ns of delay at 100 kHz, but its noise (0.28 to 0.38 pA/rtHz
-at 1 kHz against 0.2) and its quiescent offset (4.3 nA sigma against 2 nA) miss their budget
-lines. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+into C1, so two twin caps of the same size sit on c to take it back, one to each rail that its
+partner's inner node follows. Both sizes come from one parameter, wc_x2 in
+cells/gcm_miller.spice, which the layout script reads too.
 
 ## Set-up
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
-scipy and pytest, and the `signoff` command installed on the machine. `signoff` is the
+The project needs ngspice 45, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, Python 3
+with numpy, scipy, pytest and the klayout package, and the `signoff` command installed on the
+machine. `signoff` is the
 project's sign-off tool: it runs every bench at every corner and holds each figure to the
 specification, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list in `signoff/pending`.
@@ -98,17 +138,22 @@ everything that failed is on the pending list in `signoff/pending`.
     python3 -m pip install numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.12
     make check
 
-`make check` runs the measurement tests and `signoff run` on every configuration in
-`signoff/`; it is also what CI runs (`.ci/run`). `make sim` runs every bench at the
-typical corner and prints its figures, and `make sim CORNER=ss_cold` runs another corner.
+`make check` runs the measurement tests, draws the core (`make gds`, into build/gds/) and runs
+`signoff run` on every configuration in `signoff/`; it is also what CI runs (`.ci/run`).
+`make sim` runs every bench at the typical corner and prints its figures, and
+`make sim CORNER=ss_cold` runs another corner. `make dc200` runs the DC error over 200
+mismatch samples, `make crossings` the corner crossings of doc/crossings.md, and
+`make layout-png` redraws doc/gcm_core_layout.png.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| cells/ | one block a file: gcm_bias, cfoa_input, cfoa_mirror (leaf blocks), cfoa_output, cfoa, ganocap |
-| benches/ | ngspice decks, one for each bench of signoff/ganocap.toml |
+| cells/ | one block a file: gcm_bias, cfoa_input, cfoa_mirror, gcm_core (leaf blocks), cfoa_output, cfoa_node, cfoa_cap, ganocap, and gcm_miller (the shared Miller cap size) |
+| layout/ | the klayout.db script that draws gcm_core, and the script that renders its PNG |
+| benches/ | ngspice decks, one for each bench of signoff/ganocap.toml and signoff/gcm_core.toml |
 | meas/ | measurement code that the benches run after ngspice (phase, noise, step, loop margin) |
-| tests/ | pytest tests of the measurement code, with generated inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits of the specification and the pending list |
-| doc/ | the design review table and the record of design failures |
+| tests/ | pytest tests of the measurement code, with generated inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the configurations (ganocap, and gcm_core for the drawn core), the locked limits of the specification and the pending list |
+| crossings/ | the configuration of the corner crossings, run outside CI |
+| doc/ | the design review table, the record of design failures, the crossings and the layout picture |
