@@ -90,3 +90,12 @@ crossings: gds
 	$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(call crossing_run,$(crossing),$(bench))))
 	@grep -h '^row ' $(foreach crossing,$(CROSSINGS),build/crossings/$(crossing)/*.txt) | grep -v ', met' || true
 	@if [ -s build/crossings/failed ]; then echo "crossings: runs that missed a row or could not run:"; cat build/crossings/failed; exit 1; fi
+
+.PHONY: plots
+
+# datasheet plots from the run folders of a sign-off run; the label names that run
+PLOT_RUN ?= build/signoff/ganocap
+PLOT_LABEL ?= signoff run signoff/ganocap.toml of commit $(shell git rev-parse --short HEAD)
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
+	$(PYTHON) doc/plots.py $(PLOT_RUN) "$(PLOT_LABEL)"

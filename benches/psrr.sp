@@ -31,5 +31,8 @@ foreach f 1k 10k 100k 1meg
 end
 meas ac rej_min min rejection from=10 to=10meg
 echo "rej_min_db = $&rej_min"
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 .endc
 .end
