@@ -1,9 +1,10 @@
 * output buffer, z to w
 * itail=4 and a W=80 L=4 input pair halve W2's noise at the plate; wc=22 keeps its margin.
-* lrp=lrn=20 bounds the output pair's gm in a large swing. At 10, a 30 uA pulse on w2 left
-* W2 in a 10 MHz limit cycle of 1.3 V, because q carries little capacitance to load it.
+* lrp=lrn=30 bounds the output pair's gm in a large swing. At 10, a 30 uA pulse on w2 left
+* W2 in a 10 MHz limit cycle of 1.3 V, because q carries little capacitance to load it, and
+* at 20 the cycle came back with slow devices, low resistance and 85 C.
 .subckt cfoa_output vdd vss z w fb vcp vcn ib
-+ wp=40 lp=1 wn=20 lnn=1 lrp=20 lrn=20 wkp=40 lkp=1 wkn=40 lkn=1
++ wp=40 lp=1 wn=20 lnn=1 lrp=30 lrn=30 wkp=40 lkp=1 wkn=40 lkn=1
 + iq=1 itail=4 kab=2 lab=4 wi=80 li=4 wc=22 lcas=500 lsink=20 ltop=12
 xbuffer vdd vss z w fb gp gn vcp vcn ib cfoa_input wp={wp} lp={lp} wn={wn} lnn={lnn} lrp={lrp} lrn={lrn}
 + wkp={wkp} lkp={lkp} wkn={wkn} lkn={lkn}

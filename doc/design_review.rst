@@ -187,5 +187,8 @@ column names the bench or test that now covers the case, or says plainly that no
        ff_hot) leaves W2 in a 10 MHz limit cycle of 1.3 V: its large-signal gm lifts the
        crossover to where the light q node adds a pole.
      - serious
-     - Twice the degeneration in W2's output pair (lrp = lrn = 20).
-     - ``recover`` (300 uA into and out of w2 and q); ``startup`` copies c and d
+     - Three times the degeneration in W2's output pair (lrp = lrn = 30). Twice was not
+       enough with slow devices, low resistance and 85 C.
+     - ``recover`` (300 uA into and out of w2 and q) at every corner, and at ss devices with
+       low resistance and capacitance at 85 C (signoff/ganocap_crossing.toml); ``startup``
+       copies c and d

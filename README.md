@@ -154,6 +154,6 @@ mismatch samples, `make crossings` the corner crossings of doc/crossings.md, and
 | benches/ | ngspice decks, one for each bench of signoff/ganocap.toml and signoff/gcm_core.toml |
 | meas/ | measurement code that the benches run after ngspice (phase, noise, step, loop margin) |
 | tests/ | pytest tests of the measurement code, with generated inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the configurations (ganocap, and gcm_core for the drawn core), the locked limits of the specification and the pending list |
+| signoff/ | the configurations (ganocap; gcm_core for the drawn core; ganocap_crossing for the one corner crossing kept as a row), the locked limits of the specification and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
 | doc/ | the design review table, the record of design failures, the crossings and the layout picture |

@@ -95,9 +95,13 @@ and q at tt and 1.2 V, and a 200 ns pulse into w2 started the same cycle (30 uA 
 at ss_cold and ff_hot). The unused stage had hung its W=80 L=4 input gate on q, and that capacitance held
 W2's load resistive above its crossover. Without it, W2's output current in a large swing
 raises its gm until the loop crosses where the light q node adds its pole. Twice the
-degeneration in the W2 output pair (lrp = lrn = 20) bounds that gm, and W2 recovers from
-300 uA pulses into w2 and q and 30 uA into x2 at every corner (`recover`). A 200 fF capacitor on
-q also ended the cycle in the hand runs and was not taken.
+degeneration in the W2 output pair (lrp = lrn = 20) bounds that gm, and W2 recovered from
+300 uA pulses into w2 and q and 30 uA into x2 at every corner (`recover`). The crossing runs
+then found the cycle again with slow devices, low resistance and capacitance, 85 C and 1.5 V
+(606 mV on w2 after the pulses out of w2 and into and out of q), where the degeneration
+resistors are least. lrp = lrn = 30 ends it there (0.25 mV) and at every corner, and that
+crossing is now a row of its own (signoff/ganocap_crossing.toml). A 200 fF capacitor on q and
+lrp = lrn = 40 ended it in the same run and were not taken.
 
 ## Z mirror (cfoa_mirror)
 
