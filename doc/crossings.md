@@ -34,8 +34,8 @@ The corners ss_lowrc and ff_highrc are defined in crossings/crossings.toml, whic
 signoff/ganocap.toml with all its benches and rows. It sits outside signoff/ because `make check`
 runs every configuration there. Both corners hold vref at 1.35 V like the others.
 
-Every figure below comes from one `make crossings` on commit b1303e5, whose cells, benches
-and measurement scripts are those of 9c9077d. The target makes one run for each crossing and
+Every crossing figure below comes from one `make crossings` on commit 58d1324, which
+degenerates W2's output pair at lrp = lrn = 30. The target makes one run for each crossing and
 bench, with its own run folder:
 
     signoff sim crossings/crossings.toml BENCH OPTIONS --at vref=1.2,1.5 --samples 0 -j 3 \
@@ -49,29 +49,30 @@ back to a transient operating point.
 
 The first crossing runs, on an earlier design, read buffer_pm_w2 from numerical noise at -40 C
 because the buffer_loop bench fed each broken loop through 1 F. The bench was mended before
-these runs and now reads 55.3195 deg at ss_lowrc_m40c.
+these runs and now reads 55.0735 deg at ss_lowrc_m40c.
 
 ## Summary
 
-Every row is met at every crossing except two. z2_noise is missed at every crossing with 0.27
-to 0.38 pA/rtHz against 0.2 pA/rtHz (0.27 to 0.37 pA/rtHz at the configured corners), and
-signoff/pending lists it. recover is missed at ss_lowrc_85c with the reference at 1.5 V. There
-W2 is still in a limit cycle 25 us after the test pulse, and w2 sits up to 606.297 mV from c
-against a limit of 20 mV ("W2 after a pulse at ss_lowrc_85c" below). Everywhere else c stays
-within 0.11 mV of the plate at every operating point, start-up ends in a working capacitor from
-every start, and K stays between 50.88 and 51.24.
+Every row is met at every crossing except z2_noise, which is missed at every crossing with 0.27
+to 0.38 pA/rtHz against 0.2 pA/rtHz (0.27 to 0.37 pA/rtHz at the configured corners) and which
+signoff/pending lists. The mirror runs are therefore the only ones that the target reports as
+failed. The recovery pulses leave w2 and x2 within 0.37 mV of c, c stays within 0.11 mV of
+the plate at every operating point, start-up ends in a working capacitor from every start, and
+K stays between 50.88 and 51.24.
 
-We ran the same benches at the four configured corners for comparison, with the same options
-and on the same commit:
+We ran the same benches at the four configured corners for comparison, on the same cells and
+benches and with the reference points that the sign-off uses:
 
-    signoff sim crossings/crossings.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot \
-      --at vref=1.2,1.5 --samples 0 -j 3 --out build/reference/BENCH
+    signoff sim signoff/ganocap.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 3 \
+      --out build/reference/BENCH
 
-This covered all eleven benches, and bias without `--at vref`. These reference runs miss only
-rows that signoff/pending lists: z2_noise, rx2 (12770.5 Ohm at ss_hot and 1.5 V) and the
-stretch row phase_wide_low (-99.8734 deg at ss_hot and 1.5 V). They read both reference ends
-and not 1.35 V, so a few figures differ slightly from the sign-off run in README. The stab
-bench, for example, reads 47.1836 deg at ss_cold and 1.2 V here and 47.29 deg at 1.35 V there.
+This covered all eleven benches. The rows that name no reference points (the buffer,
+buffer_loop, mirror, mirror_z1 and stab rows and the startup row) read the corners' own 1.35 V
+there, while the crossings read both ends. These reference runs miss only rows that
+signoff/pending lists: z2_noise, rx2 (12670.9 Ohm at ss_hot and 1.35 V) and the stretch row
+phase_wide_low (-99.2762 deg at ss_hot and 1.5 V). The bias, mirror and mirror_z1 rows, rx1,
+rx2 and buffer_pm_x1 agree with the sign-off run in README to the printed digit. Most other
+rows moved slightly with W2's degeneration.
 
 The rows below come out worse at a crossing than at any configured corner, where worse means
 nearer a limit:
@@ -81,58 +82,36 @@ nearer a limit:
 | injector_release (bias) | 0.5 to 1 V | 0.8894932 (ss_cold) | 0.8894933 (ss_3v6_m40c) |
 | clamp_threshold (bias) | >= 1.6 V | 1.637407 (ss_cold) | 1.63659 (ss_lowrc_m40c) |
 | clamp_current (bias) | >= 1 uA | 3.37854 (ff_hot) | 3.3395 (ff_highrc_85c) |
-| rw2 (buffer) | <= 200 Ohm | 14.3487 (ff_hot, 1.5 V) | 19.3217 (ss_lowrc_85c, 1.5 V) |
-| buffer_pm_x1 (buffer_loop) | >= 45 deg | 58.5978 (ff_hot, 1.2 V) | 58.2425 (ss_lowrc_85c, 1.2 V) |
-| buffer_pm_x2 (buffer_loop) | >= 45 deg | 50.5014 (tt, 1.2 V) | 49.5139 (ff_3v0_85c, 1.2 V) |
-| buffer_pm_w2 (buffer_loop) | >= 45 deg | 55.4466 (ff_hot, 1.2 V) | 55.0984 (ss_lowrc_85c, 1.2 V) |
-| z2_noise (mirror) | <= 0.2 pA/rtHz | 0.372259 missed (ff_hot, 1.2 V) | 0.381567 missed (ss_lowrc_85c, 1.5 V) |
-| z1_copy (mirror_z1) | <= 2 % | 0.028294 (ff_hot, 1.2 V) | 0.127065 (ff_highrc_85c, 1.2 V) |
-| recover (recover) | <= 20 mV | 0.328205 (ff_hot, 1.2 V) | 606.297 missed (ss_lowrc_85c, 1.5 V) |
-| k_eff (ac) | 46 to 54 | 51.234 (ff_hot, 1.2 V) | 51.2408 (ss_lowrc_85c, 1.5 V) |
-| phase_low (ac) | -96 to -84 deg | -90.7861 (ss_hot, 1.5 V) | -90.9768 (ff_3v0_85c, 1.5 V) |
-| phase_high (ac) | -96 to -84 deg | -89.7778 (ss_cold, 1.2 V) | -89.4882 (ff_highrc_85c, 1.2 V) |
-| phase_wide_high (ac) | -96 to -84 deg | -89.7778 (ss_cold, 1.2 V) | -88.3715 (ff_highrc_85c, 1.5 V) |
-| psrr_1k (psrr) | >= 60 dB | 60.8858 (ss_hot, 1.5 V) | 60.7973 (ff_highrc_85c, 1.2 V) |
-| stability (stab) | >= 45 deg | 47.1836 (ss_cold, 1.2 V) | 46.9907 (ff_3v0_85c, 1.2 V) |
-| startup (startup) | <= 500 us | 177.5 (ss_hot, 1.5 V) | 189.5 (ff_highrc_85c, 1.5 V) |
-| startup_plate (startup) | -20 to 20 mV | 0.0175537 (ff_hot, 1.2 V) | 0.0280795 (ff_highrc_85c, 1.2 V) |
-| startup_k_low (startup) | >= 46 | 50.8929 (ss_cold, 1.2 V) | 50.883 (ff_highrc_m40c, 1.5 V) |
-| startup_k_high (startup) | <= 54 | 51.1494 (ff_hot, 1.5 V) | 51.1567 (ss_lowrc_85c, 1.5 V) |
-| startup_c_at_vdd (startup) | <= 500 us | 167.248 (ss_hot, 1.2 V) | 205.5 (ff_highrc_85c, 1.2 V) |
+| rw2 (buffer) | <= 200 Ohm | 14.8571 (ff_hot, 1.35 V) | 20.7202 (ss_lowrc_85c, 1.5 V) |
+| buffer_pm_x1 (buffer_loop) | >= 45 deg | 58.7405 (ff_hot, 1.35 V) | 58.2425 (ss_lowrc_85c, 1.2 V) |
+| buffer_pm_x2 (buffer_loop) | >= 45 deg | 50.6417 (tt, 1.35 V) | 49.511 (ff_3v0_85c, 1.2 V) |
+| buffer_pm_w2 (buffer_loop) | >= 45 deg | 55.5117 (ff_hot, 1.35 V) | 55.0735 (ss_lowrc_m40c, 1.2 V) |
+| z2_noise (mirror) | <= 0.2 pA/rtHz | 0.371353 missed (ff_hot, 1.35 V) | 0.381567 missed (ss_lowrc_85c, 1.5 V) |
+| z1_copy (mirror_z1) | <= 2 % | 0.0100414 (ss_hot, 1.35 V) | 0.127065 (ff_highrc_85c, 1.2 V) |
+| recover (recover) | <= 20 mV | 0.328099 (ff_hot, 1.2 V) | 0.366101 (ff_highrc_85c, 1.2 V) |
+| k_eff (ac) | 46 to 54 | 51.2319 (ff_hot, 1.2 V) | 51.2367 (ss_lowrc_85c, 1.5 V) |
+| phase_low (ac) | -96 to -84 deg | -90.7007 (ss_hot, 1.5 V) | -90.8958 (ss_lowrc_85c, 1.5 V) |
+| phase_high (ac) | -96 to -84 deg | -89.7383 (ss_cold, 1.2 V) | -89.4017 (ff_highrc_85c, 1.2 V) |
+| phase_wide_high (ac) | -96 to -84 deg | -89.7383 (ss_cold, 1.2 V) | -87.8878 (ff_highrc_85c, 1.5 V) |
+| psrr_1k (psrr) | >= 60 dB | 60.8859 (ss_hot, 1.5 V) | 60.7975 (ff_highrc_85c, 1.2 V) |
+| stability (stab) | >= 45 deg | 47.2869 (ss_cold, 1.35 V) | 46.9913 (ff_3v0_85c, 1.2 V) |
+| startup (startup) | <= 500 us | 172.5 (ss_hot, 1.35 V) | 189.5 (ff_highrc_85c, 1.5 V) |
+| startup_plate (startup) | -20 to 20 mV | 0.0154492 (ff_hot, 1.2 V) | 0.0246603 (ff_highrc_85c, 1.2 V) |
+| startup_k_low (startup) | >= 46 | 50.892 (ss_cold, 1.2 V) | 50.8825 (ff_highrc_m40c, 1.5 V) |
+| startup_k_high (startup) | <= 54 | 51.1495 (ff_hot, 1.35 V) | 51.1526 (ss_lowrc_85c, 1.5 V) |
+| startup_c_at_vdd (startup) | <= 500 us | 164.906 (ss_hot, 1.2 V) | 200.5 (ff_highrc_85c, 1.2 V) |
 
-Most of these move a figure that sits far from its limit, such as startup_c_at_vdd (205.5 us
+Most of these move a figure that sits far from its limit, such as startup_c_at_vdd (200.5 us
 against 500 us) or z1_copy (0.127% against 2%), and injector_release differs only in its
-seventh digit. Besides the recover miss, four rows lose margin that matters.
+seventh digit. Four rows lose margin that matters.
 
-X2's margin is the one to watch. In the stab bench fast devices at 3.0 V take 6.1 degrees off
-X2's loop against ff_hot at 3.6 V (53.115 deg), which leaves 1.99 degrees to the limit before
-mismatch. The stability_mismatch row runs at tt and ss_cold only, so no mismatch run covers this
-case. X2's own loop bench shows the same trend (buffer_pm_x2 49.5139 deg at ff_3v0_85c against
-50.5014 deg at tt). psrr_1k keeps 0.80 dB to its limit at ff_highrc_85c, and clamp_threshold
-keeps 36.6 mV at ss_lowrc_m40c.
-
-## W2 after a pulse at ss_lowrc_85c
-
-The recover bench gives six copies of the multiplier a 200 ns current pulse at 5 us and reads
-how far w2 and x2 sit from c between 30 and 40 us. At ss_lowrc_85c with the reference at 1.5 V
-three copies do not settle. The run's log gives these gaps on w2 for the 300 uA pulse out of
-w2, into q and out of q: 501.8 mV, 606.3 mV and 514.1 mV. x2 sits 8.8 to 11.2 mV from c in the
-same copies. The other three copies read at most 0.25 mV, and the same crossing at 1.2 V reads
-0.26518 mV.
-
-To see the waveform we reran the run's own deck (run.sp in
-build/crossings/ss_lowrc_85c/recover/spec/recover/ss_lowrc_temp_85.0_vref_1.5) with plain
-`ngspice -b` and a wrdata line added. W2 oscillates near 11 MHz with 0.8 to 0.9 V peak to peak
-around c until the run ends at 40 us, and c drifts 16 to 27 mV below the reference. Outside
-signoff the deck does not reproduce the figure to the digit, and this rerun reads 523.9 mV.
-
-The cycle depends on the time step. With the step held to at most 2 ns or 1 ns
-(`tran 2n 40u 0 2n`), or with Gear integration, the same deck rings with swings of up to
-0.34 V and is within 1 mV of c by 7.7 us, 2.5 us after the pulse. It then reads 0.246 to
-0.247 mV. With a 5 ns ceiling two of the three copies stay in the cycle. W2 thus comes out of
-these pulses with little damping at this crossing, and with the bench's own step the ring
-never dies out. Neither the bench nor the cells were changed for these runs, and the row
-counts as missed.
+X2's margin is the one to watch. In the stab bench fast devices at 3.0 V bring X2's loop down
+to 46.99 deg at 1.2 V and 47.23 deg at 1.5 V, against 53.19 deg at ff_hot (3.6 V and 1.35 V).
+That leaves 1.99 degrees to the limit before mismatch. The stability_mismatch row runs at tt
+and ss_cold only, so no mismatch run covers this case. X2's own loop bench shows the same trend
+(buffer_pm_x2 49.51 deg at ff_3v0_85c against 56.43 deg at ff_hot and 50.64 deg at tt).
+psrr_1k keeps 0.80 dB to its limit at ff_highrc_85c, and clamp_threshold keeps 36.6 mV at
+ss_lowrc_m40c.
 
 ## Results
 
@@ -158,18 +137,18 @@ on the schematic CFOAs and bias with the extracted core, except where marked.
 | row | limit | ff_3v0_85c | ss_3v6_m40c | ss_lowrc_m40c | ss_lowrc_85c | ff_highrc_85c | ff_highrc_m40c |
 |---|---|---|---|---|---|---|---|
 | rx1 | <= 30 Ohm | 5.85985 | 8.7138 | 6.15066 | 6.31041 | 11.8263 | 7.64381 |
-| rx2 | <= 10000 Ohm | 6715.77 | 6253.57 | 6471.22 | 6238.95 | 4092.53 | 6510.39 |
-| rw2 | <= 200 Ohm | 14.986 | 2.70804 | 7.01005 | 19.3217 | 10.0005 | 1.79607 |
+| rx2 | <= 10000 Ohm | 6715.82 | 6253.59 | 6471.24 | 6238.99 | 4092.56 | 6510.42 |
+| rw2 | <= 200 Ohm | 15.718 | 3.11523 | 7.86782 | 20.7202 | 9.91055 | 2.05651 |
 | buffer_pm_x1 | >= 45 deg | 58.6531 | 65.7601 | 58.6461 | 58.2425 | 64.9824 | 65.8538 |
-| buffer_pm_x2 | >= 45 deg | 49.5139 | 51.7082 | 51.0272 | 50.8466 | 54.9395 | 50.1794 |
-| buffer_pm_w2 | >= 45 deg | 55.5311 | 60.4106 | 55.3195 | 55.0984 | 59.5354 | 60.5409 |
+| buffer_pm_x2 | >= 45 deg | 49.511 | 51.7057 | 51.024 | 50.8441 | 54.9376 | 50.1766 |
+| buffer_pm_w2 | >= 45 deg | 55.4965 | 59.8289 | 55.0735 | 55.1231 | 59.179 | 59.8384 |
 
 ### Z mirrors (mirror, mirror_z1)
 
 | row | limit | ff_3v0_85c | ss_3v6_m40c | ss_lowrc_m40c | ss_lowrc_85c | ff_highrc_85c | ff_highrc_m40c |
 |---|---|---|---|---|---|---|---|
 | z2_gain | 0.99 to 1.01 | 1.000152 | 1.00018 | 1.000125 | 1.000144 | 1.000124 | 1.000184 |
-| z2_delay | <= 60 ns | -0.634776 | 2.92817 | 0.0780036 | -0.380597 | -7.65968 | 2.63108 |
+| z2_delay | <= 60 ns | -0.634776 | 2.92817 | 0.0780036 | -0.380598 | -7.65968 | 2.63108 |
 | z2_noise | <= 0.2 pA/rtHz | 0.366505 missed | 0.281545 missed | 0.331721 missed | 0.381567 missed | 0.311335 missed | 0.2707 missed |
 | z1_copy | <= 2 % | 0.0199107 | 0.0345528 | 0.0100141 | 0.0160595 | 0.127065 | 0.0511904 |
 
@@ -185,38 +164,39 @@ allows. The largest lead, 7.7 ns, comes with high passives and fast devices.
 
 | row | limit | ff_3v0_85c | ss_3v6_m40c | ss_lowrc_m40c | ss_lowrc_85c | ff_highrc_85c | ff_highrc_m40c |
 |---|---|---|---|---|---|---|---|
-| recover | <= 20 mV | 0.25351 | 0.306311 | 0.219565 | 606.297 missed | 0.365997 | 0.293944 |
+| recover | <= 20 mV | 0.25354 | 0.306315 | 0.219376 | 0.264011 | 0.366101 | 0.293837 |
 
-The ss_lowrc_85c figure is that of the 1.5 V run, which "W2 after a pulse at ss_lowrc_85c"
-describes. At 1.2 V the same crossing reads 0.26518 mV.
+The run on b1303e5, with W2's output pair at lrp = lrn = 20, missed this row at ss_lowrc_85c
+and 1.5 V with 606.3 mV, and W2's degeneration was raised to 30 for it. That crossing is kept
+as a row in signoff/ganocap_crossing.toml (corner ss_lowrc_hot), which CI runs.
 
 ### Multiplier (ac, dc, psrr, stab, startup)
 
 | row | limit | ff_3v0_85c | ss_3v6_m40c | ss_lowrc_m40c | ss_lowrc_85c | ff_highrc_85c | ff_highrc_m40c |
 |---|---|---|---|---|---|---|---|
-| k_eff | 46 to 54 | 51.2329 | 50.9571 | 51.1907 | 51.2408 | 51.0253 | 50.9549 |
-| phase_low | -96 to -84 deg | -90.9768 | -89.9885 | -90.6893 | -90.9746 | -89.9886 | -89.9872 |
-| phase_high | -96 to -84 deg | -90.0119 | -89.566 | -90.0065 | -90.0106 | -89.4882 | -89.5133 |
-| phase_wide_low (stretch) | -96 to -84 deg | -95.0793 | -89.9885 | -93.1594 | -95.154 | -89.9886 | -89.9872 |
-| phase_wide_high (stretch) | -96 to -84 deg | -90.0119 | -89.0963 | -90.0065 | -90.0106 | -88.3715 | -89.1305 |
-| ac_c_on_plate | <= 100 mV | 0.103153 | 0.0366822 | 0.0319007 | 0.0872001 | 0.106917 | 0.0499173 |
-| dc_c_on_plate | <= 100 mV | 0.103153 | 0.0366822 | 0.0319007 | 0.0872001 | 0.106917 | 0.0499173 |
-| psrr_1k | >= 60 dB | 62.9574 | 61.9637 | 64.8215 | 63.0499 | 60.7973 | 61.6897 |
-| psrr_10k | >= 40 dB | 45.099 | 45.5916 | 46.6725 | 44.9849 | 44.6073 | 45.6864 |
-| psrr_c_on_plate | <= 100 mV | 0.103153 | 0.0366822 | 0.0319007 | 0.0872001 | 0.106917 | 0.0499173 |
-| stability | >= 45 deg | 46.9907 | 48.4483 | 47.7209 | 48.1461 | 51.2864 | 47.1523 |
-| stab_c_on_plate | <= 100 mV | 0.103153 | 0.0366822 | 0.0319008 | 0.0872001 | 0.106917 | 0.0499173 |
-| startup | <= 500 us | 118.349 | 160.5 | 99.5 | 114.613 | 189.5 | 172.5 |
-| startup_plate | -20 to 20 mV | 0.0212779 | 0.0026159 | -0.0162316 | 0.00205527 | 0.0280795 | 0.0045417 |
-| startup_c | <= 100 mV | 0.103153 | 0.0366822 | 0.0319007 | 0.0872001 | 0.106917 | 0.0499173 |
-| startup_k_low | >= 46 | 51.1483 | 50.887 | 51.1155 | 51.1281 | 50.9096 | 50.883 |
-| startup_k_high | <= 54 | 51.151 | 50.8887 | 51.1304 | 51.1567 | 50.9135 | 50.886 |
-| startup_c_at_vdd | <= 500 us | 111.078 | 176.344 | 94.3616 | 139.613 | 205.5 | 190.5 |
+| k_eff | 46 to 54 | 51.2308 | 50.956 | 51.188 | 51.2367 | 51.0254 | 50.9543 |
+| phase_low | -96 to -84 deg | -90.8948 | -89.9875 | -90.6389 | -90.8958 | -89.9871 | -89.9862 |
+| phase_high | -96 to -84 deg | -90.0105 | -89.5119 | -90.0057 | -90.0093 | -89.4017 | -89.4572 |
+| phase_wide_low (stretch) | -96 to -84 deg | -94.7544 | -89.9875 | -93.0109 | -94.8295 | -89.9871 | -89.9862 |
+| phase_wide_high (stretch) | -96 to -84 deg | -90.0105 | -88.9286 | -90.0057 | -90.0093 | -87.8878 | -88.961 |
+| ac_c_on_plate | <= 100 mV | 0.103142 | 0.0366808 | 0.0319018 | 0.0871947 | 0.106899 | 0.0499151 |
+| dc_c_on_plate | <= 100 mV | 0.103142 | 0.0366808 | 0.0319018 | 0.0871947 | 0.106899 | 0.0499151 |
+| psrr_1k | >= 60 dB | 62.9576 | 61.9638 | 64.8228 | 63.0504 | 60.7975 | 61.6898 |
+| psrr_10k | >= 40 dB | 45.0995 | 45.5919 | 46.6734 | 44.9855 | 44.6079 | 45.6868 |
+| psrr_c_on_plate | <= 100 mV | 0.103142 | 0.0366808 | 0.0319018 | 0.0871947 | 0.106899 | 0.0499151 |
+| stability | >= 45 deg | 46.9913 | 48.4486 | 47.7212 | 48.1467 | 51.287 | 47.1526 |
+| stab_c_on_plate | <= 100 mV | 0.103143 | 0.0366808 | 0.0319018 | 0.0871949 | 0.106899 | 0.0499152 |
+| startup | <= 500 us | 117.367 | 160.5 | 99.4858 | 109.5 | 189.5 | 172.5 |
+| startup_plate | -20 to 20 mV | 0.0191189 | 0.0023535 | -0.0159557 | -0.0022456 | 0.0246603 | 0.0041071 |
+| startup_c | <= 100 mV | 0.103142 | 0.0366808 | 0.0319018 | 0.0871947 | 0.106899 | 0.0499151 |
+| startup_k_low | >= 46 | 51.149 | 50.8861 | 51.1129 | 51.1494 | 50.9098 | 50.8825 |
+| startup_k_high | <= 54 | 51.1492 | 50.8878 | 51.1277 | 51.1526 | 50.9138 | 50.8855 |
+| startup_c_at_vdd | <= 500 us | 109.141 | 172.5 | 92.3975 | 99.2745 | 200.5 | 187.5 |
 
 In every crossing the least margin of the stab bench is X2's loop. The plate's DC error
-without mismatch (dc.error_mv, no row at `--samples 0`) lies between -0.0162 mV and 0.0281 mV.
-The plate turns inductive between 235.23 kHz (ff_highrc_85c, 1.5 V) and 326.25 kHz
-(ss_lowrc_m40c, 1.2 V), so no crossing narrows the band below the 228.62 kHz of ss_hot.
+without mismatch (dc.error_mv, no row at `--samples 0`) lies between -0.0160 mV and 0.0247 mV.
+The plate turns inductive between 235.44 kHz (ff_highrc_85c, 1.5 V) and 326.53 kHz
+(ss_lowrc_m40c, 1.2 V), so no crossing narrows the band below the 228.83 kHz of ss_hot at 1.5 V.
 
 ## Not run
 
