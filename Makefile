@@ -28,7 +28,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the sign-off of every configuration; its last line is the verdict
-signoff: gds
+signoff: gds model
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -48,6 +48,17 @@ dc200: gds
 # measurement test cases are generated, never edited
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+.PHONY: model
+
+# the Verilog-A model, compiled for ngspice
+OPENVAF ?= openvaf
+model: build/model/ganocap.osdi
+
+build/model/ganocap.osdi: model/ganocap.va
+	@mkdir -p build/model
+	$(OPENVAF) model/ganocap.va -o $@.part
+	mv $@.part $@
 
 .PHONY: gds layout-png
 

@@ -1,0 +1,32 @@
+// ganocap: the synthetic 1 nF capacitor as a one-port from plate to vss
+
+`include "disciplines.vams"
+
+module ganocap(plate, vss);
+    inout plate, vss;
+    electrical plate, vss, cap;
+
+    parameter real k_eff = 50 from (0:inf);         // capacitance multiplication
+    parameter real c1 = 20e-12 from (0:inf);        // F, capacitance on node c
+    parameter real rnet = 0;                        // Ohm, net series resistance, may be negative
+    parameter real gp = 0;                          // S, conductance across Ceq
+    parameter real in_white = 0 from [0:inf);       // A/rtHz, plate noise current, white part
+    parameter real in_flicker = 0 from [0:inf);     // A/rtHz at 1 Hz, plate noise current, flicker part
+
+    real ceq;
+
+    analog begin
+        ceq = k_eff * c1;
+
+        // Rnet, written as a voltage so that it may be zero or negative
+        V(plate, cap) <+ rnet * I(plate, cap);
+
+        // Ceq and Gp
+        I(cap, vss) <+ ddt(ceq * V(cap, vss));
+        I(cap, vss) <+ gp * V(cap, vss);
+
+        // noise current across Ceq, as the noise on c reaches the plate
+        I(cap, vss) <+ white_noise(in_white * in_white, "white");
+        I(cap, vss) <+ flicker_noise(in_flicker * in_flicker, 1, "flicker");
+    end
+endmodule
