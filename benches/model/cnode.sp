@@ -1,0 +1,42 @@
+model fit, node c: admittance and noise current on c, with the plate open
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/cells/cfoa_output.spice
+.include $ROOT/cells/cfoa_node.spice
+.include $ROOT/cells/cfoa_cap.spice
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+rbias vdd ibias 20meg
+
+* c on a source at the reference, read as 1 V/A for the noise
+vc c 0 dc {vref} ac 1
+hc cnoise 0 vc 1
+
+* the multiplier's blocks as ganocap joins them, with nothing on the plate but Rx1
+* No plate current flows, so Z1 copies nothing and q follows c between R1 and R2.
+xbias vdd 0 ibias c ibx1 ibm1 ibx2 ibm2 ibw2 gcm_bias
+xu1 vdd 0 c x1 x1 q ibx1 ibm1 cfoa_node
+xu2 vdd 0 c x2 x2 c w2 w2 ibx2 ibm2 ibw2 cfoa_cap
+xcore plate x1 c q x2 w2 vdd 0 gcm_core
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* The default gmin of 1 pS on every junction would add a few pS to c, as much as its devices give.
+option gmin=1e-18
+op
+let q_gap_mv = 1000*(v(q) - v(c))
+echo "q_gap_mv = $&q_gap_mv"
+
+ac dec 20 10 1meg
+let y_c = -i(vc)
+wrdata cnode.txt y_c
+
+noise v(cnoise) vc dec 20 1 1meg
+setplot previous
+wrdata cnode_noise.txt onoise_spectrum
+.endc
+.end
