@@ -127,6 +127,33 @@ def loop_case():
     write("loop_two_pole.txt", "frequency", freq, {"t": gain})
 
 
+def model_cases():
+    # block records of the model bench, each with a known answer
+    # core: R1 20 kOhm, R2 980 kOhm, and R2's share of the q current 20 ns late
+    freq = np.logspace(1, 6, 101)
+    s = 2j * np.pi * freq
+    r1, r2 = 20e3, 980e3
+    v_q = np.full(freq.size, r1 * r2 / (r1 + r2), dtype=complex)
+    write("model_core.txt", "frequency", freq, {"v_q": v_q, "r1_share": v_q / r1, "r2_share": v_q / r2 * np.exp(-s * 20e-9)})
+
+    # Z2 copy with a gain of 1.02 and 5 ns of delay, and the same copy read with its sign reversed
+    copy = 1.02 * np.exp(-s * 5e-9)
+    write("model_mirror.txt", "frequency", freq, {"z2_copy": copy})
+    write("model_mirror_reversed.txt", "frequency", freq, {"z2_copy": -copy})
+
+    # c: 20.5 pF, 2 nS, and a conductance falling as f squared that acts as 30 ns of delay
+    write("model_cnode.txt", "frequency", freq, {"y_c": 2e-9 + s * 20.5e-12 * (1 + s * 30e-9)})
+
+    # noise current on c: 0.3 pA/rtHz white and 6 pA/rtHz at 1 Hz
+    noise_freq = np.logspace(0, 6, 121)
+    write("model_noise.txt", "frequency", noise_freq, {"onoise_spectrum": np.sqrt(0.3e-12**2 + 6e-12**2 / noise_freq)})
+
+    # a first-order filter, 20 kOhm into 1 nF, and the same table with a point that ngspice lost
+    h = 1 / (1 + s * R_SOURCE * C_PLATE)
+    write("model_filter.txt", "frequency", freq, {"h": h})
+    write("model_filter_lost.txt", "frequency", freq, {"h": np.where(freq > 5e3, np.nan, h)})
+
+
 def garbled_cases():
     (HERE / "garbled_number.txt").write_text(
         " frequency       zin             zin             zc1             zc1\n"
@@ -146,4 +173,5 @@ if __name__ == "__main__":
     step_case()
     loop_case()
     startup_cases()
+    model_cases()
     garbled_cases()
