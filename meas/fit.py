@@ -83,12 +83,12 @@ def rnet(rx, tau, ceq):
 def parameters(found, noise_band=(10, 100e3)):
     """Model parameters from the block figures, and the whole delay that went into Rnet.
 
-    found holds r1, r2, rx2, rw2 (Ohm), a1, a2, rx (Ohm), the delays tau_x1, tau_z1, tau_z2,
-    tau_r2 and tau_c (s), g_c (S), c_node (F) and noise, the frequencies and density of the
-    noise current on c. The noise current on c and its conductance reach the plate K times.
+    found holds r1, r2, rx2, rw2 and rx (Ohm), a1 and a2, the delays tau_chain, tau_x1 and
+    tau_c (s), g_c (S), c_node (F) and noise, the frequencies and density of the noise current
+    on c. The noise current on c and its conductance reach the plate K times.
     """
     k = k_eff(found["r1"], found["r2"], found["rx2"], found["rw2"], found["a1"], found["a2"])
-    tau = sum(found[name] for name in ("tau_x1", "tau_z1", "tau_z2", "tau_r2", "tau_c"))
+    tau = found["tau_chain"] + found["tau_x1"] + found["tau_c"]
     freq, density = found["noise"]
     white, flicker = noise_fit(freq, k * density, *noise_band)
     values = {"k_eff": k, "c1": found["c_node"], "rnet": rnet(found["rx"], tau, k * found["c_node"]),

@@ -17,7 +17,7 @@ def block_figures(**changes):
     """Figures of an ideal multiplier: ratio 49, unity copies, no delay, Rx1 of 100 Ohm."""
     freq, noise = read(CASES / "model_noise.txt", ["onoise_spectrum"])
     found = {"r1": 20e3, "r2": 980e3, "rx2": 0.0, "rw2": 0.0, "a1": 1.0, "a2": 1.0, "rx": 100.0,
-             "tau_x1": 0.0, "tau_z1": 0.0, "tau_z2": 0.0, "tau_r2": 0.0, "tau_c": 0.0,
+             "tau_chain": 0.0, "tau_x1": 0.0, "tau_c": 0.0,
              "g_c": 2e-9, "c_node": 20e-12, "noise": (freq, noise["onoise_spectrum"])}
     return found | changes
 
@@ -89,7 +89,7 @@ def test_ideal_blocks_give_the_plain_multiplier():
 
 def test_every_ns_of_delay_costs_about_an_ohm():
     # Ceq = 50 x 20 pF = 1 nF, so 100 ns of delay takes 100 Ohm off Rx
-    values, tau = fit.parameters(block_figures(tau_x1=60e-9, tau_z1=5e-9, tau_z2=5e-9, tau_r2=20e-9, tau_c=10e-9))
+    values, tau = fit.parameters(block_figures(tau_chain=30e-9, tau_x1=60e-9, tau_c=10e-9))
     assert tau == pytest.approx(100e-9, rel=1e-9)
     assert values["rnet"] == pytest.approx(0, abs=1e-6)
 

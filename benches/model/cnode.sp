@@ -1,4 +1,4 @@
-model fit, node c: admittance and noise current on c, with the plate open
+model fit, the blocks joined as in ganocap with c on a source: chain, X1 and node c
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/cfoa_output.spice
@@ -11,11 +11,10 @@ ibias vdd ibias 10u
 rbias vdd ibias 20meg
 
 * c on a source at the reference, read as 1 V/A for the noise
-vc c 0 dc {vref} ac 1
+vc c 0 dc {vref} ac 0
 hc cnoise 0 vc 1
+iplate 0 plate dc 0 ac 1
 
-* the multiplier's blocks as ganocap joins them, with nothing on the plate but Rx1
-* No plate current flows, so Z1 copies nothing and q follows c between R1 and R2.
 xbias vdd 0 ibias c ibx1 ibm1 ibx2 ibm2 ibw2 gcm_bias
 xu1 vdd 0 c x1 x1 q ibx1 ibm1 cfoa_node
 xu2 vdd 0 c x2 x2 c w2 w2 ibx2 ibm2 ibw2 cfoa_cap
@@ -31,9 +30,19 @@ op
 let q_gap_mv = 1000*(v(q) - v(c))
 echo "q_gap_mv = $&q_gap_mv"
 
+* chain: test current into the plate, the source on c takes what Z2 would put into C1
+ac dec 20 1k 1meg
+let c_share = i(vc)
+let z_plate = v(plate)
+wrdata chain.txt c_share z_plate
+
+* node c: c driven with the plate open, so no plate current flows and q follows c
+alter iplate ac = 0
+alter vc ac = 1
 ac dec 20 10 1meg
 let y_c = -i(vc)
-wrdata cnode.txt y_c
+let x1_follow = v(plate)
+wrdata cnode.txt y_c x1_follow
 
 noise v(cnoise) vc dec 20 1 1meg
 setplot previous

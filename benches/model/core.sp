@@ -1,4 +1,4 @@
-model fit, passive core: R1, R2 and the delay of R2's share of the q current
+model fit, passive core: R1 and R2 as the q current sees them
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -16,7 +16,7 @@ iq 0 q dc 0 ac 1
 xcore plate x1 c q x2 w2 vdd 0 gcm_core
 
 .control
-ac dec 20 10 1meg
+ac dec 10 10 100
 let v_q = v(q)
 let r1_share = i(vw2)
 let r2_share = i(vx2)
