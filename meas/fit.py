@@ -118,11 +118,11 @@ def noise_fit(freq, density, f_low, f_high, tolerance=0.3):
 
 def corner(freq, h):
     """The -3 dB corner of a low-pass transfer, against its value at the lowest frequency."""
+    target = -10 * math.log10(2)
     level = 20 * np.log10(np.abs(h) / abs(h[0]))
-    below = np.nonzero(level < -10 * math.log10(2))[0]
+    below = np.nonzero(level < target)[0]
     if below.size == 0 or below[0] == 0:
         raise MeasurementError(f"the transfer has no -3 dB corner from {freq[0]:g} to {freq[-1]:g} Hz")
     k = below[0]
-    target = -10 * math.log10(2)
     fraction = (level[k - 1] - target) / (level[k - 1] - level[k])
     return float(np.exp(np.log(freq[k - 1]) + fraction * np.log(freq[k] / freq[k - 1])))
