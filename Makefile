@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise dc step power psrr stab startup recover range bias buffer buffer_loop mirror mirror_z1
+BENCHES := ac noise dc step power psrr stab startup recover range bias buffer buffer_loop mirror mirror_z1 model
 CORNER ?= tt
 
 .PHONY: all sim test check signoff dc200 $(addprefix sim-,$(BENCHES))
@@ -19,7 +19,7 @@ sim: $(addprefix sim-,$(BENCHES))
 	  sed -n 's/^\([a-z_0-9]*\) \($(CORNER)[^:]*\): \(.*\)/| \1 | \2 | \3 |/p' build/sim/$$bench.$(CORNER).txt; \
 	done
 
-sim-%: gds
+sim-%: gds model
 	@mkdir -p build/sim
 	$(SIGNOFF) sim signoff/ganocap.toml $* --corner $(CORNER) > build/sim/$*.$(CORNER).txt 2>&1 \
 	  || { cat build/sim/$*.$(CORNER).txt; exit 1; }

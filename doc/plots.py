@@ -113,9 +113,10 @@ def supply_rejection(spec, label):
 def model_against_transistors(spec, label):
     figure, axis = plt.subplots(figsize=(7, 4))
     for corner in CORNERS:
-        freq, vectors = read(spec / "model" / corner / "filter.txt", ["transistors", "model"])
-        axis.semilogx(freq, 20 * np.log10(np.abs(vectors["transistors"])), color=COLOURS[corner], label=corner, linewidth=1)
-        axis.semilogx(freq, 20 * np.log10(np.abs(vectors["model"])), ":", color=COLOURS[corner], linewidth=1.5)
+        freq, transistors = read(spec / "model" / corner / "filter.txt", ["h"])
+        axis.semilogx(freq, 20 * np.log10(np.abs(transistors["h"])), color=COLOURS[corner], label=corner, linewidth=1)
+        freq, model = read(spec / "model" / corner / "filter_model.txt", ["h"])
+        axis.semilogx(freq, 20 * np.log10(np.abs(model["h"])), ":", color=COLOURS[corner], linewidth=1.5)
     axis.axhline(-3, color="lightgray", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("plate over reference (dB)")

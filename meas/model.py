@@ -46,7 +46,7 @@ def deck(name, folder):
 def simulate(name, folder):
     """Run one deck in the run's folder and return its log."""
     (folder / f"{name}.sp").write_text(deck(name, folder))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode or FAILED.search(log):
