@@ -34,34 +34,37 @@ lifts c off 0 V and a clamp that pulls it down from near vdd.
 ## Results
 
 Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit
-9c9077d (`signoff run signoff/ganocap.toml`, 433 s of simulation on 8 cores, the whole CI
-448 s). The corners are those of the specification: tt, ss at 3.0 V and -40 C and 85 C, and ff
+53afc89 (`signoff run signoff/ganocap.toml`, 328 s of simulation on 8 cores, the whole CI
+370 s). The corners are those of the specification: tt, ss at 3.0 V and -40 C and 85 C, and ff
 at 3.6 V and 85 C, with both reference ends where the row asks for them. The CFOAs and the
 bias block are schematics with junction areas and estimated wire loads. The passive core
 (gcm_core) is drawn, and every bench simulates its Magic extraction (capacitance only), so
-the K and phase rows are extracted figures. No figure comes from the model yet.
+the K and phase rows are extracted figures. The model row compares the Verilog-A model,
+fitted from block runs at each corner, with the transistors.
 
 | row | limit | worst over the corners | where | status |
 |---|---|---|---|---|
 | K_eff at 10 kHz, extracted core | 46 to 54 | 50.96 to 51.23 | ss_cold, ff_hot | met |
 | K_eff, 30 mismatch samples | 46 to 54 | 49.54 to 51.95 | tt | met |
-| phase, 2 to 100 kHz, extracted core | -96 to -84 deg | -90.79 to -89.78 deg | ss_hot, ss_cold | met |
-| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -99.87 deg | ss_hot, 1.5 V | not met |
+| phase, 2 to 100 kHz, extracted core | -96 to -84 deg | -90.70 to -89.74 deg | ss_hot, ss_cold | met |
+| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -99.28 deg | ss_hot, 1.5 V | not met |
 | noise, 10 Hz to 200 kHz | at most 40 uV | 41.28 uV | tt | not met |
 | spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 379.3 nV/rtHz | tt | not met |
 | DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | -19.51 mV | tt, 1.5 V | met |
 | settling of the 1.2 to 1.5 V step to 0.1% | at most 250 us | 179.8 us | ss_hot | met |
 | overshoot of that step | at most 2% | 0.0% | every corner | met |
 | k_tran, capacitive charge over C1 | 46 to 54 | 51.03 at tt, 50.91 to 51.19 | every corner | met |
-| power at 3.3 V | at most 250 uW | 158.0 uW | tt | met |
+| power at 3.3 V | at most 250 uW | 158.1 uW | tt | met |
 | least phase margin of every loop | at least 45 deg | 47.29 deg (X2) | ss_cold | met |
 | least phase margin, 30 mismatch samples at tt and ss_cold | at least 45 deg | 45.79 deg | tt | met |
 | start-up from a 10 us or 1 ms ramp | at most 500 us | 172.5 us | ss_hot | met |
 | supply rejection at 1 kHz and 10 kHz | at least 60 and 40 dB | 60.89 and 44.31 dB | ss_hot, 1.5 V | met |
-| model filter corner | +/-5% | not built | | not met |
+| model filter corner against the transistors | +/-5% | +0.09 to +0.13% | every corner | met |
+| model's parallel conductance Gp | at most 150 nS | 0.097 to 0.170 nS | every corner | met |
 
 The DC error row holds at 200 samples too. `make dc200` on commit 9c9077d, at tt (the row's
-worst corner at 30 samples), gives these figures:
+worst corner at 30 samples), gives these figures. Its cells differ from 53afc89 only in W2's
+degeneration, which the 30-sample row does not move (-19.51 mV on both).
 
 | reference | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
@@ -78,25 +81,38 @@ Drawing the core moved K_eff up by 0.40 to 0.50 (0.8 to 1.0%) and the phase at 1
 capacitance that the extraction puts on c (238 fF on the whole core, 164 fF of it from c to
 vss), which C1 does not count. These figures come from `signoff sim signoff/ganocap.toml ac
 --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, run once with `--schematic` and once without,
-on commit 9c9077d. The plate impedance turns inductive between 229 kHz (ss_hot) and 288 kHz
-(ss_cold), so ganocap is a capacitor up to about 230 kHz.
+on commit 9c9077d (W2 at lrp = lrn = 20). The extracted K of 53afc89 spans the same 50.96 to
+51.23. In the sign-off run of 53afc89 the plate impedance turns inductive between 229 kHz (ss_hot) and
+287 kHz (ss_cold), so ganocap is a capacitor up to about 230 kHz.
 
 The project's own rows hold the start-up cases, the large-signal recovery and the blocks to
 their budgets. After every start-up run, in 10 mismatch samples at ss_cold too, the plate ends
 within 14 mV of the reference with c on the plate, and a 10 mV step then shows K from 49.1 to
 52.3. After 200 ns current pulses of 300 uA into w2 and q and 30 uA into x2, w2 and x2 are
-back within 0.33 mV of c 25 us later at every corner. Every X, W and Z device keeps at least
+back within 0.33 mV of c 25 us later at every corner, and at the crossing of slow devices with
+low resistance at 85 C (signoff/ganocap_crossing.toml). Every X, W and Z device keeps at least
 351 mV of Vds - Vdsat over the reference range at ss_cold. The Z2 mirror's gain lies within
 0.03% of 1, but its noise (0.27 to 0.37 pA/rtHz at 1 kHz against 0.2), its quiescent offset
 (4.2 nA sigma against 2 nA) and X2's output resistance at 200 kHz (12.7 kOhm at ss_hot against
 10 kOhm) miss their budget lines. The corners were crossed once outside CI (fast devices at
-3.0 V, slow devices at 3.6 V, and the passives skewed against the transistors), and every row
-held there but z2_noise, as doc/crossings.md records. `signoff/pending` lists every row and
+3.0 V, slow devices at 3.6 V, and the passives skewed against the transistors). There the
+recovery row first failed with slow devices, low resistance and 85 C, W2's degeneration was
+raised for it, and on the final design every row held at every crossing but z2_noise, as
+doc/crossings.md records. `signoff/pending` lists every row and
 part that is not met or not built, with its reason.
+
+The Verilog-A model (model/ganocap.va) is a capacitor K_eff C1 in series with Rnet, with Gp
+across the capacitor and a plate noise current. The `model` bench fits each parameter from block runs at
+the same corner (the core's ratio, both Z mirror gains, X1's output resistance, the delays of
+the chain, the conductance and noise on c) and then runs the 20 kOhm, 2 pF filter with the
+transistors and with the model. The model reads K 50.90 to 51.16 at 10 kHz against 50.96 to
+51.23 for the transistors, and its filter corner lies within 0.14% of theirs.
+doc/datasheet.md has the curves and explains how to use the model.
 
 The drawn core (doc/gcm_core_layout.png) takes 16,296 um2 (about 160 um by 102 um), passes
 Magic's and KLayout's DRC and netgen's LVS, and holds R2/R1 at 49.00 at tt, ss_cold and ff_hot
 (`signoff run signoff/gcm_core.toml`, SIGNOFF PASS in the same CI run).
+
 
 ## Pins
 
@@ -128,7 +144,7 @@ cells/gcm_miller.spice, which the layout script reads too.
 
 ## Set-up
 
-The project needs ngspice 45, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, Python 3
+The project needs ngspice 45, OpenVAF, Magic and netgen, the sky130A PDK under `$PDK_ROOT`, Python 3
 with numpy, scipy, pytest and the klayout package, and the `signoff` command installed on the
 machine. `signoff` is the
 project's sign-off tool: it runs every bench at every corner and holds each figure to the
@@ -138,12 +154,14 @@ everything that failed is on the pending list in `signoff/pending`.
     python3 -m pip install numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.12
     make check
 
-`make check` runs the measurement tests, draws the core (`make gds`, into build/gds/) and runs
+`make check` runs the measurement tests, draws the core (`make gds`, into build/gds/), compiles
+the model (`make model`, into build/model/) and runs
 `signoff run` on every configuration in `signoff/`; it is also what CI runs (`.ci/run`).
 `make sim` runs every bench at the typical corner and prints its figures, and
 `make sim CORNER=ss_cold` runs another corner. `make dc200` runs the DC error over 200
 mismatch samples, `make crossings` the corner crossings of doc/crossings.md, and
-`make layout-png` redraws doc/gcm_core_layout.png.
+`make layout-png` redraws doc/gcm_core_layout.png. `make plots` redraws the datasheet's curves
+from the run folders of a sign-off run (matplotlib 3.11.2, which the target installs).
 
 ## Layout of the repository
 
@@ -152,8 +170,9 @@ mismatch samples, `make crossings` the corner crossings of doc/crossings.md, and
 | cells/ | one block a file: gcm_bias, cfoa_input, cfoa_mirror, gcm_core (leaf blocks), cfoa_output, cfoa_node, cfoa_cap, ganocap, and gcm_miller (the shared Miller cap size) |
 | layout/ | the klayout.db script that draws gcm_core, and the script that renders its PNG |
 | benches/ | ngspice decks, one for each bench of signoff/ganocap.toml and signoff/gcm_core.toml |
-| meas/ | measurement code that the benches run after ngspice (phase, noise, step, loop margin) |
+| meas/ | measurement code that the benches run after ngspice (phase, noise, step, loop margin), and the model fit |
+| model/ | the Verilog-A model of the plate |
 | tests/ | pytest tests of the measurement code, with generated inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations (ganocap; gcm_core for the drawn core; ganocap_crossing for the one corner crossing kept as a row), the locked limits of the specification and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
-| doc/ | the design review table, the record of design failures, the crossings and the layout picture |
+| doc/ | the datasheet and its plots (with their generator), the design review table, the record of design failures and the crossings |

@@ -30,13 +30,13 @@ therefore sees
 where Rnet is the small net series resistance of X1's output and the delay of the chain from
 X1 to C1. K is set by counting equal resistor units (R1 is seven 140 kOhm units in parallel, R2
 seven in series), so it does not depend on the sheet resistance. C1 sits at the reference
-voltage and takes only 1/K of the charging current; the CFOAs carry the rest.
+voltage and takes only 1/K of the charging current. The CFOAs carry the rest.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
-| plate | inout | the synthetic capacitor; 1.2 to 1.5 V DC, fed through 20 kOhm, loaded by the ADC buffer's 2 pF |
+| plate | inout | the synthetic capacitor at 1.2 to 1.5 V DC, fed through 20 kOhm and loaded by the ADC buffer's 2 pF |
 | ibias | input | 10 uA into the pin, from a source of at least 10 MOhm |
 | vdd | supply | 3.0 to 3.6 V analog supply |
 | vss | supply | ground of the synthetic capacitor |
@@ -58,14 +58,55 @@ leak at most 0.15 pA into c.
 
 ## Performance
 
-SPEC_TABLE
+Every figure comes from the sign-off run of commit 53afc89 that `.ci/run` made on a clean
+clone (`signoff run signoff/ganocap.toml`), over the four corners of the specification (tt; ss
+at 3.0 V and -40 C and 85 C; ff at 3.6 V and 85 C) and both reference ends where the row asks
+for them. Typical is tt.
+
+| parameter | condition | min | typical | max | limit | source |
+|---|---|---|---|---|---|---|
+| K_eff = Ceq/C1 | 10 kHz | 50.96 | 51.09 | 51.23 | 46 to 54 | extracted |
+| K_eff, 30 mismatch samples | 10 kHz, tt | 49.54 | | 51.95 | 46 to 54 | extracted |
+| impedance phase | 2 to 100 kHz | -90.70 deg | -90.40 to -90.00 deg | -89.74 deg | -96 to -84 deg | extracted |
+| impedance phase (stretch) | 2 to 200 kHz | -99.28 deg | -92.24 to -90.00 deg | -89.74 deg | -96 to -84 deg | extracted, not met at ss_hot |
+| output noise | 10 Hz to 200 kHz, noiseless reference | | 41.28 uV | | at most 40 uV | extracted core, .noise, not met |
+| spot noise (stretch) | 1 kHz | | 379.2 nV/rtHz | | at most 150 nV/rtHz | extracted core, .noise, not met |
+| DC error, mean - 3 sigma and mean + 3 sigma | 30 samples, before trim | -19.51 mV | -19.51 and 16.24 mV | 16.24 mV | within 20 mV | transistors |
+| settling of a 1.2 to 1.5 V step to 0.1% | 1 us edges | 115.2 us | 141.8 us | 179.8 us | at most 250 us | transistors |
+| overshoot of that step | | 0% | 0% | 0.0000002% | at most 2% | transistors |
+| capacitive charge of the step over C1 | | 50.91 | 51.03 | 51.19 | 46 to 54 | transistors |
+| power | 3.3 V, bias current included | | 158.1 uW | | at most 250 uW | transistors |
+| least phase margin of every loop | | 47.29 deg | 47.76 deg | 50.01 deg | at least 45 deg | transistors |
+| least phase margin, 30 mismatch samples | tt and ss_cold | 45.79 deg | | 48.63 deg | at least 45 deg | transistors |
+| start-up to 0.1% | 10 us and 1 ms supply ramps | 114.5 us | 134.1 us | 172.5 us | at most 500 us | transistors |
+| supply rejection | 1 kHz | 60.89 dB | 62.30 dB | 63.62 dB | at least 60 dB | transistors |
+| supply rejection | 10 kHz | 44.31 dB | 45.20 dB | 45.97 dB | at least 40 dB | transistors |
+| model's -3 dB filter corner against the transistors' | 20 kOhm, 2 pF | +0.09% | +0.10% | +0.13% | within 5% | model |
+| model's Gp | | 0.097 nS | 0.136 nS | 0.170 nS | at most 150 nS | model |
 
 The CFOAs and the bias block are schematics with junction areas and estimated wire loads, and
 the passive core is drawn and extracted (capacitance only). "Extracted" marks a figure taken
 with the extracted core, "schematic" one that the specification takes on the schematic, and
 "model" one from the Verilog-A model.
 
-PERFORMANCE_NOTES
+The DC error holds at 200 samples as well: `make dc200` on commit 9c9077d at tt gives a mean
+of -0.17 mV and a sigma of 5.59 mV at 1.2 V, and -0.18 mV and 5.60 mV at 1.5 V, so mean minus
+and plus three sigma lie within 17.0 mV. That error is a gain error of the reference filter in
+practice, and the ADC's gain calibration removes it.
+
+ganocap is a capacitor from DC up to the frequency where its impedance turns inductive. That
+happens between 229 kHz (ss_hot) and 287 kHz (ss_cold), where X1's output impedance takes over
+from 1 nF and the plate shows a series resonance (the `ac` bench's f_inductive_khz in the run
+above, and the impedance plot). Up to 100 kHz the phase
+stays within 0.8 degrees of -90, and the filter's corner lies at 6.1 kHz (ss_hot) to 9.6 kHz
+(ff_hot) with the 20 kOhm and 2 pF around it (model bench, transistors).
+
+Drawing the core raised K_eff by 0.8 to 1.0% against the schematic, mostly through the wiring
+capacitance that the extraction puts on c, and moved the phase at 100 kHz by +0.02 to +0.03
+degrees (`signoff sim signoff/ganocap.toml ac` with and without `--schematic`, commit
+9c9077d). The drawn core takes 16,296 um2 (160 um by 102 um), most of it C1
+(`signoff run signoff/gcm_core.toml` in the same CI run). The CFOAs and the bias block are not
+drawn yet.
 
 ## Curves
 
@@ -102,7 +143,28 @@ with the schematic's port order. Include that file in place of cells/gcm_core.sp
 For a system simulation, the Verilog-A model stands for the whole capacitor. Build it with
 `make model` (OpenVAF) and load the OSDI file in your own ngspice deck:
 
-MODEL_USAGE
+    .model cap1n ganocap k_eff=49.98 c1=20.48p rnet=-8.26 gp=0.136n in_white=15.3p in_flicker=334p
+    ncap plate 0 cap1n
+    .control
+    pre_osdi build/model/ganocap.osdi
+    ...
+    .endc
+
+These are the parameters that the `model` bench fitted at tt in the run above. It fits them
+anew at each corner, and writes them to `ganocap_fit.spice` in its run folder:
+
+| corner | k_eff | c1 (pF) | rnet (Ohm) | gp (nS) | in_white (pA/rtHz) | in_flicker at 1 Hz (pA/rtHz) |
+|---|---|---|---|---|---|---|
+| tt | 49.98 | 20.48 | -8.26 | 0.136 | 15.3 | 334 |
+| ss_cold | 49.99 | 22.82 | 6.50 | 0.097 | 13.0 | 285 |
+| ss_hot | 49.97 | 22.84 | -11.28 | 0.148 | 15.6 | 310 |
+| ff_hot | 49.96 | 18.25 | -2.55 | 0.170 | 17.4 | 383 |
+
+The model's c1 is the capacitance measured on c, not the kit's C1, so K_eff c1 is the
+capacitance that the plate shows. The model has no series inductance, so it stays a capacitor
+above 230 kHz where the transistors do not (model plot). Its noise current sits across Ceq, as
+the noise on c reaches the plate. Note that the noise figures are fitted from the blocks on c
+and have not been compared with the noise bench.
 
 ## Changes from the published multiplier
 
@@ -120,4 +182,17 @@ their reasons.
 
 ## What is not met
 
-NOT_MET
+These rows are not met, with their best figure. `signoff/pending` keeps the same list with the
+reasons.
+
+| row | best figure | limit |
+|---|---|---|
+| output noise, 10 Hz to 200 kHz | 41.28 uV at tt, after three recorded attempts | at most 40 uV |
+| spot noise at 1 kHz (stretch) | 379 nV/rtHz | at most 150 nV/rtHz |
+| impedance phase, 2 to 200 kHz (stretch) | -99.28 deg at ss_hot and 1.5 V | -96 to -84 deg |
+| Z2 output noise (block budget) | 0.27 to 0.37 pA/rtHz at 1 kHz | at most 0.2 pA/rtHz |
+| Z2 offset (block budget) | sigma 4.2 nA | at most 2 nA |
+| X2 output resistance at 200 kHz (block budget) | 12.7 kOhm at ss_hot | at most 10 kOhm |
+
+The CFOAs and the bias block are schematics, so the layout of the whole multiplier and its
+area are still to come.
