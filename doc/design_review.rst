@@ -164,7 +164,8 @@ column names the bench or test that now covers the case, or says plainly that no
        fault, and the model, fitted from the same block, would move with the transistors.
      - serious
      - The model's fault must be a slip that only Z2 or c sees, caught on the fitted Gp.
-     - not built yet: the model and its fault are listed in signoff/pending
+     - ``model`` (row model_gp, at most 150 nS at every corner); tests/faults/clamp_gate_on_k.patch
+       leaves the clamp's discharge device on c half on and must fail model_gp
    * - 20
      - The twins sit in the drawn core and X2's Miller caps in a schematic cell. 30 um caps
        against 26 um twins take K to about 48.3 and supply rejection above 8 kHz to about

@@ -159,6 +159,22 @@ rows of via3, which leaves 164 fF and 17 fF (`signoff run signoff/gcm_core.toml`
 238). That wiring and what is left of the overcount raise K_eff by
 about 0.9% at tt (`ac`, 51.06 extracted against 50.62 on the schematic).
 
+## Model (ganocap.va and its fit)
+
+**Rnet without X1's own delay.** The first fit took Rnet as X1's output resistance less the
+chain delay over Ceq, and gave +98 Ohm at tt against -10 Ohm from the transistors' impedance
+(`model`, `ac`). X1's delay as a follower from c to the plate, 75 to 98 ns over the corners,
+is the largest term. The fit now subtracts it, and the part of the conductance on c that grows
+as f squared (a lag of 30 to 40 ns), and the model's Rnet lies within about 3 Ohm of the `ac`
+bench's at every corner.
+
+**Chain delay from open mirror decks.** With x2 open, the mirror decks missed X2 and Z2 leading
+by about 12 ns at ff_hot. The chain delay now comes from one deck with bias, U1, U2 and the core
+joined and c held on a source.
+
+**Conductance on c read from gmin.** The default gmin of 1 pS on every junction added about
+2 pS on c, as much as the devices. The c-node deck sets gmin to 1e-18.
+
 ## Measurements
 
 **Phase margin of a loop broken inside the multiplier.** The first extractor took the first
