@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas import noise  # noqa: E402
-from meas.post import NOISE_GROUPS, noise_sources  # noqa: E402
+from meas.post import group_densities  # noqa: E402
 from meas.wrdata import read  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -25,6 +25,14 @@ C_IDEAL = 1e-9
 
 def stamp(figure, label):
     figure.text(0.01, 0.005, label, fontsize=7, color="dimgray", ha="left", va="bottom")
+
+
+def finish(axis, ylabel, title):
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
 
 
 def save(figure, name, label):
@@ -77,22 +85,15 @@ def step(spec, label):
 
 def noise_density(spec, label):
     freq, vectors = read(spec / "noise" / "tt" / "noise.txt", ["onoise_spectrum"])
-    power = {group: np.zeros_like(freq) for group, _ in NOISE_GROUPS}
-    for path, source in noise_sources(vectors).items():
-        group = next(group for group, prefix in NOISE_GROUPS if path.startswith(prefix))
-        power[group] += source**2
-    largest = sorted(power, key=lambda group: -noise.integrate(freq, np.sqrt(power[group]), 10, 200e3))[:5]
+    groups = group_densities(vectors)
+    largest = sorted(groups, key=lambda group: -noise.integrate(freq, groups[group], 10, 200e3))[:5]
 
     figure, axis = plt.subplots(figsize=(7, 4.5))
     keep = (freq >= 10) & (freq <= 1e6)
     axis.loglog(freq[keep], vectors["onoise_spectrum"][keep] * 1e9, color="black", label="total", linewidth=1.5)
     for group in largest:
-        axis.loglog(freq[keep], np.sqrt(power[group][keep]) * 1e9, label=group, linewidth=1)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.set_title("Plate noise at tt, noiseless reference, with its largest groups")
-    axis.legend(fontsize=8)
-    axis.grid(True, which="both", alpha=0.3)
+        axis.loglog(freq[keep], groups[group][keep] * 1e9, label=group, linewidth=1)
+    finish(axis, "output noise (nV/rtHz)", "Plate noise at tt, noiseless reference, with its largest groups")
     save(figure, "noise.png", label)
 
 
@@ -102,11 +103,7 @@ def supply_rejection(spec, label):
         freq, vectors = read(spec / "psrr" / f"{corner}_vref_1.5" / "psrr.txt", ["rejection"])
         axis.semilogx(freq, vectors["rejection"], color=COLOURS[corner], label=corner, linewidth=1)
     axis.plot([1e3, 10e3], [60, 40], "v", color="gray", label="limits at 1 and 10 kHz")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("rejection of vdd ripple (dB)")
-    axis.set_title("Supply rejection at the plate, 1.5 V reference")
-    axis.legend(fontsize=8)
-    axis.grid(True, which="both", alpha=0.3)
+    finish(axis, "rejection of vdd ripple (dB)", "Supply rejection at the plate, 1.5 V reference")
     save(figure, "psrr.png", label)
 
 
@@ -118,11 +115,7 @@ def model_against_transistors(spec, label):
         freq, model = read(spec / "model" / corner / "filter_model.txt", ["h"])
         axis.semilogx(freq, 20 * np.log10(np.abs(model["h"])), ":", color=COLOURS[corner], linewidth=1.5)
     axis.axhline(-3, color="lightgray", linewidth=0.8)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("plate over reference (dB)")
-    axis.set_title("20 kOhm and 2 pF filter: transistors (solid) and the model (dotted)")
-    axis.legend(fontsize=8)
-    axis.grid(True, which="both", alpha=0.3)
+    finish(axis, "plate over reference (dB)", "20 kOhm and 2 pF filter: transistors (solid) and the model (dotted)")
     save(figure, "model.png", label)
 
 

@@ -140,7 +140,7 @@ def main():
         emit("f_model_khz", f_model / 1e3)
         emit("corner_error_pct", 100 * (f_model - f_transistors) / f_transistors)
         emit("k_model", impedance.capacitance(freq, modelled["z_model"], 10e3) / impedance.capacitance(freq, modelled["z_c1"], 10e3))
-    except (MeasurementError, SimulationError, subprocess.TimeoutExpired) as error:
+    except (MeasurementError, SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

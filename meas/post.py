@@ -69,6 +69,15 @@ def noise_sources(vectors):
     return sources
 
 
+def group_densities(vectors):
+    """Each noise group's output density, the power of its generators added, in NOISE_GROUPS order."""
+    power = {group: np.zeros_like(vectors["onoise_spectrum"]) for group, _ in NOISE_GROUPS}
+    for path, source in noise_sources(vectors).items():
+        group = next(group for group, prefix in NOISE_GROUPS if path.startswith(prefix))
+        power[group] += source**2
+    return {group: np.sqrt(part) for group, part in power.items()}
+
+
 def noise_bench(folder):
     freq, vectors = read(folder / "noise.txt", ["onoise_spectrum"])
     density = vectors["onoise_spectrum"]
@@ -76,14 +85,11 @@ def noise_bench(folder):
     emit("vn_rms_uv", total * 1e6)
     emit("vn_1k_nv", noise.spot(freq, density, 1e3) * 1e9)
 
-    power = {group: 0.0 for group, _ in NOISE_GROUPS}
-    for path, source in noise_sources(vectors).items():
-        group = next(group for group, prefix in NOISE_GROUPS if path.startswith(prefix))
-        power[group] += noise.integrate(freq, source, 10, 200e3) ** 2
-    if not 0.98 < np.sqrt(sum(power.values())) / total < 1.02:
+    groups = {group: noise.integrate(freq, part, 10, 200e3) for group, part in group_densities(vectors).items()}
+    if not 0.98 < np.sqrt(sum(rms**2 for rms in groups.values())) / total < 1.02:
         raise MeasurementError("noise sources do not add up to the total")
-    for group, _ in NOISE_GROUPS:
-        emit(f"vn_{group}_uv", np.sqrt(power[group]) * 1e6)
+    for group, rms in groups.items():
+        emit(f"vn_{group}_uv", rms * 1e6)
 
 
 STEP_AT = 20e-6
