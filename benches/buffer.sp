@@ -28,7 +28,6 @@ xcore plate xl1 y y xl2 xl3 vd2 0 gcm_core
 cplate plate 0 2p
 rplate plate y 20k
 
-.include cells/cfoa_output.spice
 .include cells/cfoa_node.spice
 .include cells/cfoa_cap.spice
 

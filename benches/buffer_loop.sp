@@ -38,7 +38,6 @@ xcore2 y y y y x2b w2a vd3 0 gcm_core
 cplate plate 0 2p
 rplate plate y 20k
 
-.include cells/cfoa_output.spice
 .include cells/cfoa_node.spice
 .include cells/cfoa_cap.spice
 

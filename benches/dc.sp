@@ -12,9 +12,6 @@ xdut vdd 0 ibias plate ganocap
 .nodeset v(xdut.c)=1.35
 .option itl1=1000
 
-.include cells/cfoa_output.spice
-.include cells/cfoa_node.spice
-.include cells/cfoa_cap.spice
 .include cells/ganocap.spice
 
 .control

@@ -17,7 +17,6 @@ vzref zref 0 {vref}
 * W2 drives R1 of a drawn core, with q and c on the reference
 xcore y y y y y w2 vdd 0 gcm_core
 
-.include cells/cfoa_output.spice
 .include cells/cfoa_cap.spice
 
 .control

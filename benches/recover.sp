@@ -57,9 +57,6 @@ ikf 0 xf.x2 pwl(0 0 5u 0 5.01u -30u 5.2u -30u 5.21u 0)
 .nodeset v(xa.c)={vref} v(xb.c)={vref} v(xc.c)={vref} v(xd.c)={vref} v(xe.c)={vref} v(xf.c)={vref}
 .option itl1=1000
 
-.include cells/cfoa_output.spice
-.include cells/cfoa_node.spice
-.include cells/cfoa_cap.spice
 .include cells/ganocap.spice
 
 .control

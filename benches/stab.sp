@@ -45,9 +45,6 @@ cbreak4 y4 test 1
 .nodeset v(c1)=1.35 v(c2)=1.35 v(c3)=1.35 v(c4)=1.35
 .option itl1=1000
 
-.include cells/cfoa_output.spice
-.include cells/cfoa_node.spice
-.include cells/cfoa_cap.spice
 .include cells/ganocap.spice
 
 .control

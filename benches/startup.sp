@@ -53,9 +53,6 @@ xd vddd 0 ibd plate_d ganocap
 vc1 nc1 0 pwl(0 1.3 100u 1.3 200u 1.4)
 xcref nc1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-.include cells/cfoa_output.spice
-.include cells/cfoa_node.spice
-.include cells/cfoa_cap.spice
 .include cells/ganocap.spice
 
 .control

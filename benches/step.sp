@@ -17,9 +17,6 @@ xdut vdd 0 ibias plate ganocap
 vc1 nc1 0 dc 1.35 ac 1
 xc1 nc1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-.include cells/cfoa_output.spice
-.include cells/cfoa_node.spice
-.include cells/cfoa_cap.spice
 .include cells/ganocap.spice
 
 .control

@@ -1,4 +1,7 @@
 * cfoa_cap: U2, the capacitor CFOA, with X2, its Z2 copy into C1 and the W2 buffer
+.include cfoa_input.spice
+.include cfoa_mirror.spice
+.include cfoa_output.spice
 .include gcm_miller.spice
 
 .subckt cfoa_cap vdd vss y x fbx z w fbw ibx ibm ibw

@@ -1,4 +1,6 @@
 * cfoa_node: U1, the node CFOA, with X1 and its Z1 copy and no W stage
+.include cfoa_input.spice
+.include cfoa_mirror.spice
 
 .subckt cfoa_node vdd vss y x fbx z ibx ibm
 

@@ -1,4 +1,8 @@
 * ganocap: 20 pF made to look like 1 nF at the plate (K = 1 + R2/R1 = 50)
+.include gcm_bias.spice
+.include cfoa_node.spice
+.include cfoa_cap.spice
+.include gcm_core.spice
 
 * ganocap_open brings each feedback wire out, so a stability bench can break a loop in place.
 * ganocap below closes them all.

@@ -1,8 +1,6 @@
 model fit, capacitor CFOA: Z2 copy gain and the output resistances of X2 and W2
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/cfoa_output.spice
-.include $ROOT/cells/cfoa_cap.spice
 
 * supply and bias
 vdd vdd 0 {vdd}

@@ -1,9 +1,6 @@
 model fit, the blocks joined as in ganocap with c on a source: chain, X1 and node c
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/cfoa_output.spice
-.include $ROOT/cells/cfoa_node.spice
-.include $ROOT/cells/cfoa_cap.spice
 
 * supply and bias
 vdd vdd 0 {vdd}

@@ -1,9 +1,6 @@
 model fit, reference filter with the transistors
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/cfoa_output.spice
-.include $ROOT/cells/cfoa_node.spice
-.include $ROOT/cells/cfoa_cap.spice
 .include $ROOT/cells/ganocap.spice
 
 * supply, bias and reference

@@ -1,7 +1,6 @@
 model fit, node CFOA: Z1 copy gain
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/cells/cfoa_node.spice
 
 * supply and bias
 vdd vdd 0 {vdd}
