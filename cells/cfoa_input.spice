@@ -75,28 +75,4 @@ xmkn x vcn dn vss sky130_fd_pr__nfet_g5v0d10v5 w={wkn} l={lkn} ad={wkn*0.29} as=
 xcmp x pt sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}
 xcmn x f2 sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}
 
-* wire load
-cw1 y vss 3f
-cw2 x vss 5f
-cw3 fb vss 3f
-cw4 gp vss 3f
-cw5 gn vss 3f
-cw6 ib vss 3f
-cw7 pcas vss 2f
-cw8 ncas vss 2f
-cw9 nb vss 2f
-cw10 tail vss 3f
-cw11 f1 vss 2f
-cw12 f2 vss 2f
-cw13 d1 vss 2f
-cw14 pl vss 2f
-cw15 pt vss 2f
-cw16 pab vss 2f
-cw17 nab vss 2f
-cw18 sp vss 2f
-cw19 sn vss 2f
-cw20 dp vss 2f
-cw21 dn vss 2f
-cw22 vcp vss 3f
-cw23 vcn vss 3f
 .ends cfoa_input

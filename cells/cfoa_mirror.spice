@@ -45,17 +45,4 @@ xrbp vdd pb vss sky130_fd_pr__res_high_po w=0.35 l={lbp}
 xmbp vcp vcp pb vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* wire load
-cwgp gp vss 3f
-cwgn gn vss 3f
-cwz z vss 4f
-cwib ib vss 3f
-cwsp sp vss 2f
-cwsn sn vss 2f
-cwdp dp vss 2f
-cwdn dn vss 2f
-cwvcp vcp vss 3f
-cwvcn vcn vss 3f
-cwpb pb vss 2f
-cwnb nb vss 2f
 .ends cfoa_mirror
