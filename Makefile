@@ -62,9 +62,10 @@ build/model/ganocap.osdi: model/ganocap.va
 
 .PHONY: gds layout-png
 
-# the drawn core and its picture
+# every drawn block, and the core's picture
+LAYOUTS := $(filter-out layout/devices.py layout/render.py,$(wildcard layout/*.py))
 gds:
-	$(PYTHON) layout/gcm_core.py
+	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 
 layout-png: gds
 	$(PYTHON) layout/render.py
