@@ -3,26 +3,33 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise dc step power psrr stab startup recover range bias buffer buffer_loop mirror mirror_z1 model
+BENCHES := ac noise dc step power psrr stab startup recover bias buffer buffer_loop mirror mirror_z1 model
+SCHEMATIC_BENCHES := range noise
 CORNER ?= tt
 
 .PHONY: all sim test check signoff dc200 $(addprefix sim-,$(BENCHES))
 
 all: check
 
-# every bench at one corner, then the figures of each
-sim: $(addprefix sim-,$(BENCHES))
+# every bench at one corner, then the figures of each; the schematic benches read inside devices
+sim: $(addprefix sim-,$(BENCHES)) $(addprefix schematic-,$(SCHEMATIC_BENCHES))
 	@echo
 	@echo "| bench | run | figures |"
 	@echo "|---|---|---|"
-	@for bench in $(BENCHES); do \
-	  sed -n 's/^\([a-z_0-9]*\) \($(CORNER)[^:]*\): \(.*\)/| \1 | \2 | \3 |/p' build/sim/$$bench.$(CORNER).txt; \
+	@for run in $(BENCHES) $(addprefix schematic.,$(SCHEMATIC_BENCHES)); do \
+	  sed -n 's/^\([a-z_0-9]*\) \($(CORNER)[^:]*\): \(.*\)/| \1 | \2 | \3 |/p' build/sim/$$run.$(CORNER).txt \
+	    | sed "s/^| \([a-z_0-9]*\) |/| $$run |/"; \
 	done
 
 sim-%: gds model
 	@mkdir -p build/sim
-	$(SIGNOFF) sim signoff/ganocap.toml $* --corner $(CORNER) > build/sim/$*.$(CORNER).txt 2>&1 \
+	$(SIGNOFF) sim signoff/ganocap.toml $* --corner $(CORNER) --out build/sim/$* > build/sim/$*.$(CORNER).txt 2>&1 \
 	  || { cat build/sim/$*.$(CORNER).txt; exit 1; }
+
+schematic-%: gds model
+	@mkdir -p build/sim
+	$(SIGNOFF) sim signoff/ganocap_schematic.toml $* --corner $(CORNER) --out build/sim/schematic.$* \
+	  > build/sim/schematic.$*.$(CORNER).txt 2>&1 || { cat build/sim/schematic.$*.$(CORNER).txt; exit 1; }
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -35,38 +35,14 @@ rplate plate y 20k
 op
 let idd_u1 = -i(vdd1)*1e6 - 2
 let idd_u2 = -i(vdd2)*1e6 - 3
-let iq_x1 = @r.xu1.xin.xrp.rbody[i]*1e6
-let iq_x2 = @r.xu2.xin.xrp.rbody[i]*1e6
-let iq_w2 = @r.xu2.xout.xbuffer.xrp.rbody[i]*1e6
 let vos_x1 = (v(x1) - v(y))*1e3
 let vos_x2 = (v(x2) - v(y))*1e3
 let vos_w2 = (v(w2) - v(y))*1e3
 echo "idd_u1_ua = $&idd_u1"
 echo "idd_u2_ua = $&idd_u2"
-echo "iq_x1_ua = $&iq_x1"
-echo "iq_x2_ua = $&iq_x2"
-echo "iq_w2_ua = $&iq_w2"
 echo "vos_x1_mv = $&vos_x1"
 echo "vos_x2_mv = $&vos_x2"
 echo "vos_w2_mv = $&vos_w2"
-
-* output pair headroom
-let hp1 = abs(@m.xu1.xin.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu1.xin.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hn1 = abs(@m.xu1.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu1.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let hp2 = abs(@m.xu2.xin.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xin.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hn2 = abs(@m.xu2.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let hp3 = abs(@m.xu2.xout.xbuffer.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xout.xbuffer.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let hn3 = abs(@m.xu2.xout.xbuffer.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xout.xbuffer.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let kp1 = abs(@m.xu1.xin.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu1.xin.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let kn1 = abs(@m.xu1.xin.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu1.xin.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let kp2 = abs(@m.xu2.xin.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xin.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let kn2 = abs(@m.xu2.xin.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xin.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let kp3 = abs(@m.xu2.xout.xbuffer.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xu2.xout.xbuffer.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let kn3 = abs(@m.xu2.xout.xbuffer.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xu2.xout.xbuffer.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let pair_room = min(min(min(hp1, hn1), min(hp2, hn2)), min(hp3, hn3))
-let cascode_room = min(min(min(kp1, kn1), min(kp2, kn2)), min(kp3, kn3))
-let headroom = 1e3*min(pair_room, cascode_room)
-echo "headroom_mv = $&headroom"
 
 * quiescent copy offsets
 let z1_offset_na = -i(vz1)*1e9

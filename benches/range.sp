@@ -25,6 +25,15 @@ foreach dev $ndevices
   save @m.xdut.xopen.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xopen.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 end
 
+* output pair quiescent currents at the reference midpoint
+op
+let iq_x1_ua = @r.xdut.xopen.xu1.xin.xrp.rbody[i]*1e6
+let iq_x2_ua = @r.xdut.xopen.xu2.xin.xrp.rbody[i]*1e6
+let iq_w2_ua = @r.xdut.xopen.xu2.xout.xbuffer.xrp.rbody[i]*1e6
+echo "iq_x1_ua = $&iq_x1_ua"
+echo "iq_x2_ua = $&iq_x2_ua"
+echo "iq_w2_ua = $&iq_w2_ua"
+
 dc vref 1.2 1.5 0.05
 
 * least |Vds| - |Vdsat| of any device over the sweep

@@ -34,16 +34,19 @@ def ac(folder):
 
 
 # noise groups, by instance path; the first match wins
-# The drawn core comes back from extraction with numbered devices, so Rx1, R1 and R2 are
-# one group.
+# A drawn block comes back from extraction with numbered devices and no stages, so its
+# devices fall through to the block's own group (u1, u2); only groups that hold a
+# generator are printed.
 NOISE_GROUPS = [
     ("rs", "xrs."),
     ("bias", "xdut.xopen.xbias."),
     ("x1", "xdut.xopen.xu1.xin."),
     ("z1", "xdut.xopen.xu1.xz."),
+    ("u1", "xdut.xopen.xu1."),
     ("x2", "xdut.xopen.xu2.xin."),
     ("z2", "xdut.xopen.xu2.xz."),
     ("w2", "xdut.xopen.xu2.xout."),
+    ("u2", "xdut.xopen.xu2."),
     ("core", "xdut.xopen.xcore."),
     ("other", ""),
 ]
@@ -70,12 +73,12 @@ def noise_sources(vectors):
 
 
 def group_densities(vectors):
-    """Each noise group's output density, the power of its generators added, in NOISE_GROUPS order."""
-    power = {group: np.zeros_like(vectors["onoise_spectrum"]) for group, _ in NOISE_GROUPS}
+    """Output density of each noise group that holds a generator, the power added, in NOISE_GROUPS order."""
+    power = {}
     for path, source in noise_sources(vectors).items():
         group = next(group for group, prefix in NOISE_GROUPS if path.startswith(prefix))
-        power[group] += source**2
-    return {group: np.sqrt(part) for group, part in power.items()}
+        power[group] = power.get(group, 0) + source**2
+    return {group: np.sqrt(power[group]) for group, _ in NOISE_GROUPS if group in power}
 
 
 def noise_bench(folder):

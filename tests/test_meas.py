@@ -82,8 +82,12 @@ def test_noise_groups_split_the_total(tmp_path, capsys):
     band = math.sqrt(200e3 - 10)
     assert figures["vn_rms_uv"] == pytest.approx(50e-3 * band, rel=1e-5)
     assert figures["vn_z2_uv"] == pytest.approx(30e-3 * band, rel=1e-5)
-    assert figures["vn_core_uv"] == pytest.approx(40e-3 * band, rel=1e-5)
-    assert figures["vn_x2_uv"] == 0
+    assert figures["vn_core_uv"] == pytest.approx(24e-3 * band, rel=1e-5)
+
+    # an extracted U1 has no stages, so its devices count as the block's own group
+    assert figures["vn_u1_uv"] == pytest.approx(32e-3 * band, rel=1e-5)
+    assert "vn_x1_uv" not in figures
+    assert "vn_x2_uv" not in figures
 
 
 # worst-case picker

@@ -56,8 +56,10 @@ def noise_group_case():
         "onoise.m.xdut.xopen.xu2.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5": 30e-9 * flat,
         "onoise.m.xdut.xopen.xu2.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5.id": 30e-9 * flat,
         "onoise.m.xdut.xopen.xu2.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5.1overf": 0 * flat,
-        "onoise_r.xdut.xopen.xcore.xr2_1.rbody": 40e-9 * flat,
-        "onoise_r.xdut.xopen.xcore.xr2_1.rbody_thermal": 40e-9 * flat,
+        "onoise_r.xdut.xopen.xcore.xr2_1.rbody": 24e-9 * flat,
+        "onoise_r.xdut.xopen.xcore.xr2_1.rbody_thermal": 24e-9 * flat,
+        "onoise.m.xdut.xopen.xu1.x12.msky130_fd_pr__nfet_g5v0d10v5": 32e-9 * flat,
+        "onoise.m.xdut.xopen.xu1.x12.msky130_fd_pr__nfet_g5v0d10v5.id": 32e-9 * flat,
         "onoise_spectrum": 50e-9 * flat,
     })
 
