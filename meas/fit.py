@@ -80,19 +80,24 @@ def rnet(rx, tau, ceq):
     return rx - tau / ceq
 
 
-def parameters(found, noise_band=(10, 100e3)):
+def parameters(found, noise_band=(10, 100e3), series_band=(10, 200e3)):
     """Model parameters from the block figures, and the whole delay that went into Rnet.
 
     found holds r1, r2, rx2, rw2 and rx (Ohm), a1 and a2, the delays tau_chain, tau_x1 and
-    tau_c (s), g_c (S), c_node (F) and noise, the frequencies and density of the noise current
-    on c. The noise current on c and its conductance reach the plate K times.
+    tau_c (s), g_c (S), c_node (F), noise, the frequencies and density of the noise current
+    on c, and series_noise, those of the plate voltage with c held and no plate current. The
+    noise current on c and its conductance reach the plate K times; the series noise reaches
+    it as it is.
     """
     k = k_eff(found["r1"], found["r2"], found["rx2"], found["rw2"], found["a1"], found["a2"])
     tau = found["tau_chain"] + found["tau_x1"] + found["tau_c"]
     freq, density = found["noise"]
     white, flicker = noise_fit(freq, k * density, *noise_band)
+    freq, density = found["series_noise"]
+    series_white, series_flicker = noise_fit(freq, density, *series_band)
     values = {"k_eff": k, "c1": found["c_node"], "rnet": rnet(found["rx"], tau, k * found["c_node"]),
-              "gp": k * found["g_c"], "in_white": white, "in_flicker": flicker}
+              "gp": k * found["g_c"], "in_white": white, "in_flicker": flicker,
+              "vn_white": series_white, "vn_flicker": series_flicker}
     return values, tau
 
 

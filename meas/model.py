@@ -7,13 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import fit, impedance
+from . import fit, impedance, noise
 from .wrdata import MeasurementError, read
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches/model"
 SOURCE = ROOT / "model/ganocap.va"
 OSDI = ROOT / "build/model/ganocap.osdi"
+NOISE_BAND = (10, 200e3)
 
 # ngspice goes on after many of these, so the log is searched as well as the exit code
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|could not find|"
@@ -86,7 +87,15 @@ def blocks(folder):
     found["tau_x1"] = fit.delay(freq, cnode["x1_follow"])
     freq, cnoise = read(folder / "cnode_noise.txt", ["onoise_spectrum"])
     found["noise"] = (freq, cnoise["onoise_spectrum"])
+    freq, series = read(folder / "plate_noise.txt", ["onoise_spectrum"])
+    found["series_noise"] = (freq, series["onoise_spectrum"])
     return found
+
+
+def plate_noise(path):
+    """RMS plate noise of a filter run over the noise row's band."""
+    freq, record = read(path, ["onoise_spectrum"])
+    return noise.integrate(freq, record["onoise_spectrum"], *NOISE_BAND)
 
 
 def write_model(values, folder):
@@ -124,6 +133,8 @@ def main():
         emit("gp_ns", values["gp"] * 1e9)
         emit("in_white_pa", values["in_white"] * 1e12)
         emit("in_flicker_pa_1hz", values["in_flicker"] * 1e12)
+        emit("vn_white_nv", values["vn_white"] * 1e9)
+        emit("vn_flicker_nv_1hz", values["vn_flicker"] * 1e9)
 
         # the filter, with the transistors and with the model
         log = simulate("filter", folder)
@@ -140,6 +151,13 @@ def main():
         emit("f_model_khz", f_model / 1e3)
         emit("corner_error_pct", 100 * (f_model - f_transistors) / f_transistors)
         emit("k_model", impedance.capacitance(freq, modelled["z_model"], 10e3) / impedance.capacitance(freq, modelled["z_c1"], 10e3))
+
+        # plate noise, transistors and model
+        vn_transistors = plate_noise(folder / "filter_noise.txt")
+        vn_model = plate_noise(folder / "filter_model_noise.txt")
+        emit("vn_transistors_uv", vn_transistors * 1e6)
+        emit("vn_model_uv", vn_model * 1e6)
+        emit("noise_error_pct", 100 * (vn_model - vn_transistors) / vn_transistors)
     except (MeasurementError, SimulationError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

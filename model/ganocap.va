@@ -12,6 +12,8 @@ module ganocap(plate, vss);
     parameter real gp = 0;                          // S, conductance across Ceq
     parameter real in_white = 0 from [0:inf);       // A/rtHz, plate noise current, white part
     parameter real in_flicker = 0 from [0:inf);     // A/rtHz at 1 Hz, plate noise current, flicker part
+    parameter real vn_white = 0 from [0:inf);       // V/rtHz, series noise voltage, white part
+    parameter real vn_flicker = 0 from [0:inf);     // V/rtHz at 1 Hz, series noise voltage, flicker part
 
     real ceq;
 
@@ -20,6 +22,10 @@ module ganocap(plate, vss);
 
         // Rnet, written as a voltage so that it may be zero or negative
         V(plate, cap) <+ rnet * I(plate, cap);
+
+        // X1's own noise, in series with the plate and not filtered by Ceq
+        V(plate, cap) <+ white_noise(vn_white * vn_white, "series_white");
+        V(plate, cap) <+ flicker_noise(vn_flicker * vn_flicker, 1, "series_flicker");
 
         // Ceq and Gp
         I(cap, vss) <+ ddt(ceq * V(cap, vss));

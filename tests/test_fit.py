@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import fit
+from meas import fit, model
 from meas.wrdata import MeasurementError, read
 
 CASES = Path(__file__).parent / "cases"
@@ -16,9 +16,11 @@ ROOT = Path(__file__).parent.parent
 def block_figures(**changes):
     """Figures of an ideal multiplier: ratio 49, unity copies, no delay, Rx1 of 100 Ohm."""
     freq, noise = read(CASES / "model_noise.txt", ["onoise_spectrum"])
+    series_freq, series = read(CASES / "model_plate_noise.txt", ["onoise_spectrum"])
     found = {"r1": 20e3, "r2": 980e3, "rx2": 0.0, "rw2": 0.0, "a1": 1.0, "a2": 1.0, "rx": 100.0,
              "tau_chain": 0.0, "tau_x1": 0.0, "tau_c": 0.0,
-             "g_c": 2e-9, "c_node": 20e-12, "noise": (freq, noise["onoise_spectrum"])}
+             "g_c": 2e-9, "c_node": 20e-12, "noise": (freq, noise["onoise_spectrum"]),
+             "series_noise": (series_freq, series["onoise_spectrum"])}
     return found | changes
 
 
@@ -73,6 +75,19 @@ def test_filter_corner_of_20k_and_1n():
     assert fit.corner(freq, filtered["h"]) == pytest.approx(1 / (2 * math.pi * 20e3 * 1e-9), rel=1e-3)
 
 
+def test_filter_noise_of_a_series_noise_voltage():
+    # 40 nV/rtHz in series with 1 nF behind 20 kOhm is high-passed at 7.96 kHz
+    corner = 1 / (2 * math.pi * 20e3 * 1e-9)
+    power = 40e-9**2 * ((200e3 - corner * math.atan(200e3 / corner)) - (10 - corner * math.atan(10 / corner)))
+    assert model.plate_noise(CASES / "model_filter_noise.txt") == pytest.approx(math.sqrt(power), rel=1e-3)
+
+
+def test_model_with_half_the_noise_reads_50_pct_low():
+    transistors = model.plate_noise(CASES / "model_filter_noise.txt")
+    modelled = model.plate_noise(CASES / "model_filter_model_noise.txt")
+    assert 100 * (modelled - transistors) / transistors == pytest.approx(-50, rel=1e-6)
+
+
 # parameters from block figures
 
 def test_ideal_blocks_give_the_plain_multiplier():
@@ -85,6 +100,9 @@ def test_ideal_blocks_give_the_plain_multiplier():
     # the noise current on c reaches the plate K times
     assert values["in_white"] == pytest.approx(50 / 1.02 * 0.3e-12, rel=1e-3)
     assert values["in_flicker"] == pytest.approx(50 / 1.02 * 6e-12, rel=1e-3)
+    # the series noise reaches the plate as it is, not K times
+    assert values["vn_white"] == pytest.approx(40e-9, rel=1e-3)
+    assert values["vn_flicker"] == pytest.approx(1.4e-6, rel=1e-3)
 
 
 def test_every_ns_of_delay_costs_about_an_ohm():
@@ -105,6 +123,20 @@ def test_reversed_copy_is_no_delay():
 def test_record_with_a_lost_point_fails():
     with pytest.raises(MeasurementError):
         read(CASES / "model_filter_lost.txt", ["h"])
+
+
+@pytest.mark.parametrize("name", ["model_filter_lost.txt", "garbled_ragged.txt", "no_such_record.txt"])
+def test_lost_or_missing_filter_noise_fails(name):
+    with pytest.raises(MeasurementError):
+        model.plate_noise(CASES / name)
+
+
+def test_filter_noise_short_of_200_khz_fails(tmp_path):
+    lines = (CASES / "model_filter_noise.txt").read_text().splitlines()
+    (tmp_path / "short.txt").write_text("\n".join(line for line in lines if not line.split()[0][0].isdigit()
+                                                   or float(line.split()[0]) < 150e3) + "\n")
+    with pytest.raises(MeasurementError):
+        model.plate_noise(tmp_path / "short.txt")
 
 
 def test_missing_block_record_fails():

@@ -44,5 +44,10 @@ wrdata cnode.txt y_c x1_follow
 noise v(cnoise) vc dec 20 1 1meg
 setplot previous
 wrdata cnode_noise.txt onoise_spectrum
+
+* X1's series noise: the plate with no current in it while c is held
+noise v(plate) vc dec 20 1 1meg
+setplot previous
+wrdata plate_noise.txt onoise_spectrum
 .endc
 .end

@@ -27,5 +27,10 @@ echo "c_gap_mv = $&c_gap_mv"
 ac dec 50 100 1meg
 let h = v(plate)
 wrdata filter.txt h
+
+* plate noise with a noiseless reference
+noise v(plate) vref dec 50 1 1meg
+setplot previous
+wrdata filter_noise.txt onoise_spectrum
 .endc
 .end

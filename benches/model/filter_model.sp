@@ -24,5 +24,9 @@ let h = v(plate)
 let z_model = v(m)/(-i(vm))
 let z_c1 = v(nc1)/(-i(vc1))
 wrdata filter_model.txt h z_model z_c1
+
+noise v(plate) vref dec 50 1 1meg
+setplot previous
+wrdata filter_model_noise.txt onoise_spectrum
 .endc
 .end

@@ -150,6 +150,17 @@ def model_cases():
     noise_freq = np.logspace(0, 6, 121)
     write("model_noise.txt", "frequency", noise_freq, {"onoise_spectrum": np.sqrt(0.3e-12**2 + 6e-12**2 / noise_freq)})
 
+    # plate with c held: 40 nV/rtHz white and 1.4 uV/rtHz at 1 Hz in series with it
+    write("model_plate_noise.txt", "frequency", noise_freq, {"onoise_spectrum": np.sqrt(40e-9**2 + 1.4e-6**2 / noise_freq)})
+
+    # 20 kOhm into 1 nF with a white noise voltage in series with the 1 nF, swept as the filter
+    # decks sweep it: 40 nV/rtHz as the transistors, 20 nV/rtHz as a model that lost half
+    filter_freq = np.logspace(0, 6, 301)
+    rc = 2j * np.pi * filter_freq * R_SOURCE * C_PLATE
+    high_pass = np.abs(rc / (1 + rc))
+    write("model_filter_noise.txt", "frequency", filter_freq, {"onoise_spectrum": 40e-9 * high_pass})
+    write("model_filter_model_noise.txt", "frequency", filter_freq, {"onoise_spectrum": 20e-9 * high_pass})
+
     # a first-order filter, 20 kOhm into 1 nF, and the same table with a point that ngspice lost
     h = 1 / (1 + s * R_SOURCE * C_PLATE)
     write("model_filter.txt", "frequency", freq, {"h": h})

@@ -144,27 +144,61 @@ For a system simulation, the Verilog-A model stands for the whole capacitor. Bui
 `make model` (OpenVAF) and load the OSDI file in your own ngspice deck:
 
     .model cap1n ganocap k_eff=49.98 c1=20.48p rnet=-8.26 gp=0.136n in_white=15.3p in_flicker=334p
+    + vn_white=40.0n vn_flicker=1.38u
     ncap plate 0 cap1n
     .control
     pre_osdi build/model/ganocap.osdi
     ...
     .endc
 
-These are the parameters that the `model` bench fitted at tt in the run above. It fits them
-anew at each corner, and writes them to `ganocap_fit.spice` in its run folder:
+The model is Ceq = k_eff c1 in series with rnet, with gp across Ceq. It carries two noise
+sources. The noise current (in_white, and in_flicker at 1 Hz) sits across Ceq, as the noise on
+c reaches the plate K times, so the filter low-passes it. The noise voltage (vn_white, and
+vn_flicker at 1 Hz) sits in series with the plate, as X1's own noise does, so it passes the
+filter above the corner. Each part is fitted as a white density plus a flicker density that
+falls as 1/f.
 
-| corner | k_eff | c1 (pF) | rnet (Ohm) | gp (nS) | in_white (pA/rtHz) | in_flicker at 1 Hz (pA/rtHz) |
-|---|---|---|---|---|---|---|
-| tt | 49.98 | 20.48 | -8.26 | 0.136 | 15.3 | 334 |
-| ss_cold | 49.99 | 22.82 | 6.50 | 0.097 | 13.0 | 285 |
-| ss_hot | 49.97 | 22.84 | -11.28 | 0.148 | 15.6 | 310 |
-| ff_hot | 49.96 | 18.25 | -2.55 | 0.170 | 17.4 | 383 |
+The `model` bench fits every parameter anew at each corner from block runs and writes them to
+`ganocap_fit.spice` in its run folder. The noise current comes from the noise on c with c held
+by a source, fitted from 10 Hz to 100 kHz. The noise voltage comes from the plate with c held
+and no plate current, where all that is left is X1's series noise, fitted from 10 Hz to
+200 kHz. The figures below come from
+`signoff sim signoff/ganocap.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the
+working tree of 2026-12-25 (commit 3b332be with the noise voltage added). Every parameter that
+the sign-off run of 53afc89 also fitted came out the same to the digits shown.
 
-The model's c1 is the capacitance measured on c, not the kit's C1, so K_eff c1 is the
-capacitance that the plate shows. The model has no series inductance, so it stays a capacitor
-above 230 kHz where the transistors do not (model plot). Its noise current sits across Ceq, as
-the noise on c reaches the plate. Note that the noise figures are fitted from the blocks on c
-and have not been compared with the noise bench.
+| corner | k_eff | c1 (pF) | rnet (Ohm) | gp (nS) | in_white (pA/rtHz) | in_flicker at 1 Hz (pA/rtHz) | vn_white (nV/rtHz) | vn_flicker at 1 Hz (nV/rtHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 49.98 | 20.48 | -8.26 | 0.136 | 15.3 | 334 | 40.0 | 1383 |
+| ss_cold | 49.99 | 22.82 | 6.50 | 0.097 | 13.0 | 285 | 34.6 | 1355 |
+| ss_hot | 49.97 | 22.84 | -11.28 | 0.148 | 15.6 | 310 | 46.3 | 1460 |
+| ff_hot | 49.96 | 18.25 | -2.55 | 0.170 | 17.4 | 383 | 44.6 | 1411 |
+
+The model's c1 is the capacitance measured on c, not the kit's C1, so k_eff c1 is the
+capacitance that the plate shows. The same bench then runs the 20 kOhm, 2 pF filter with the
+transistors and with the model and integrates the plate noise of each from 10 Hz to 200 kHz.
+The model_noise row holds the model to the transistors within 5%.
+
+| corner | transistors (uV) | model (uV) | error |
+|---|---|---|---|
+| tt | 41.28 | 41.44 | +0.37% |
+| ss_cold | 35.29 | 35.37 | +0.23% |
+| ss_hot | 43.67 | 43.82 | +0.34% |
+| ff_hot | 46.40 | 46.60 | +0.42% |
+
+With vn_white and vn_flicker at 0 the same filter deck reads 37.56 uV at tt, 9% low, so a
+simulation with the noise current alone passes the 40 uV noise limit that the transistors miss.
+The noise voltage adds about 17.5 uV at tt. Within the band the model's density lies within
+8.1% of the transistors' at every corner and frequency (worst at 10 Hz, where it reads high),
+and the errors largely cancel in the integral.
+
+The part stops being a capacitor near 230 kHz, where the transistors' plate impedance turns
+inductive (between 229 kHz at ss_hot and 287 kHz at ss_cold in the sign-off run of commit
+53afc89). A capacitor with a series resistor cannot show that, so the model stays capacitive
+above it (model plot). Above that frequency only the 2 pF on the plate holds
+charge, so ganocap must sit behind a buffer and is no decoupling capacitor for a switched load.
+The model's plate noise also reads low above 200 kHz, where X1's series noise rises (29 to 38%
+low at 1 MHz).
 
 ## Changes from the published multiplier
 
