@@ -102,7 +102,8 @@ doc/crossings.md records. `signoff/pending` lists every row and
 part that is not met or not built, with its reason.
 
 The Verilog-A model (model/ganocap.va) is a capacitor K_eff C1 in series with Rnet, with Gp
-across the capacitor and a plate noise current. The `model` bench fits each parameter from block runs at
+across the capacitor, a noise current across it (the noise on c, which the filter low-passes)
+and a noise voltage in series with the plate (X1's own noise, which it does not). The `model` bench fits each parameter from block runs at
 the same corner (the core's ratio, both Z mirror gains, X1's output resistance, the delays of
 the chain, the conductance and noise on c) and then runs the 20 kOhm, 2 pF filter with the
 transistors and with the model. The model reads K 50.90 to 51.16 at 10 kHz against 50.96 to

@@ -172,6 +172,14 @@ bench's at every corner.
 by about 12 ns at ff_hot. The chain delay now comes from one deck with bias, U1, U2 and the core
 joined and c held on a source.
 
+**Model quieter than the part.** The model first carried only the noise current on c. In the
+20 kOhm, 2 pF filter it gave 37.56 uV from 10 Hz to 200 kHz at tt against 41.28 uV from the
+transistors, so a simulation with the model passed the 40 uV noise limit that the part misses.
+X1's own voltage noise sits in series with the plate and is not low-passed by the filter. The
+model now has a series noise voltage (white and flicker) fitted from the plate with c held, and
+the `model` bench holds the two integrals within 5% (+0.23 to +0.42% at every corner, working
+tree of 2026-12-25 at commit 75b4fef).
+
 **Conductance on c read from gmin.** The default gmin of 1 pS on every junction added about
 2 pS on c, as much as the devices. The c-node deck sets gmin to 1e-18.
 
