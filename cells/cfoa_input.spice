@@ -1,16 +1,35 @@
 * class-AB unity-gain buffer, y to x
 .subckt cfoa_input vdd vss y x fb gp gn vcp vcn ib
 + wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 wkp=40 lkp=1 wkn=40 lkn=1
-+ iq=2 itail=2 kab=1 lab=4 wi=20 li=4 wc=16 lcas=500 lsink=8 ltop=8
++ iq=2 itail=2 kab=1 lab=4 wi=20 li=4 wc=16 lcas=500 lsink=8 ltop=8 kstack=4
 
 * bias from the 1 uA sink on ib
 * L=8 or more on every mirror for matching
 xmpb1 ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad={8*0.29} as={8*0.29} pd={2*8.29} ps={2*8.29}
 xmpb2 ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
-xrpc ib pcas vss sky130_fd_pr__res_high_po w=0.35 l={lcas}
+* lcas in ten straight units, as drawn
+xrpc1 ib rpc1 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrpc2 rpc1 rpc2 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrpc3 rpc2 rpc3 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrpc4 rpc3 rpc4 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrpc5 rpc4 rpc5 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrpc6 rpc5 rpc6 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrpc7 rpc6 rpc7 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrpc8 rpc7 rpc8 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrpc9 rpc8 rpc9 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrpc10 rpc9 pcas vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
 xmnpc pcas nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l={lsink} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
 xmpnc ncas ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
-xrnc ncas nb vss sky130_fd_pr__res_high_po w=0.35 l={lcas}
+xrnc1 ncas rnc1 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrnc2 rnc1 rnc2 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrnc3 rnc2 rnc3 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrnc4 rnc3 rnc4 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrnc5 rnc4 rnc5 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrnc6 rnc5 rnc6 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrnc7 rnc6 rnc7 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrnc8 rnc7 rnc8 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrnc9 rnc8 rnc9 vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
+xrnc10 rnc9 nb vss sky130_fd_pr__res_high_po w=0.35 l={lcas/10}
 xmnb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l={lsink} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
 
 * input pair in its own well
@@ -39,24 +58,24 @@ xmp6 gp pcas pt vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29}
 xmcp gn pab gp vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*kab} l={lab} ad={4*kab*0.29} as={4*kab*0.29} pd={2*(4*kab+0.29)} ps={2*(4*kab+0.29)}
 xmcn gp nab gn vss sky130_fd_pr__nfet_g5v0d10v5 w={4*kab} l={lab} ad={4*kab*0.29} as={4*kab*0.29} pd={2*(4*kab+0.29)} ps={2*(4*kab+0.29)}
 
-* pmos stack, a quarter of the output device
-* Four copies of xrp in series rather than one long resistor, so the heads scale too.
-xrsp1 vdd rp1 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
-xrsp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
-xrsp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
-xrsp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
-xmpd1 pk pk rp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp/4} l={lp} ad={wp/4*0.29} as={wp/4*0.29} pd={2*(wp/4+0.29)} ps={2*(wp/4+0.29)}
+* pmos stack, 1/kstack of the output device
+* Four units in series rather than one long resistor, so the heads scale too.
+xrsp1 vdd rp1 vss sky130_fd_pr__res_high_po w=0.35 l={lrp*kstack/4}
+xrsp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l={lrp*kstack/4}
+xrsp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l={lrp*kstack/4}
+xrsp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.35 l={lrp*kstack/4}
+xmpd1 pk pk rp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp/kstack} l={lp} ad={wp/kstack*0.29} as={wp/kstack*0.29} pd={2*(wp/kstack+0.29)} ps={2*(wp/kstack+0.29)}
 xmpd2 pab pab pk vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l={lab} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
 xmns pab nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={2*iq} l={lsink} ad={2*iq*0.29} as={2*iq*0.29} pd={2*(2*iq+0.29)} ps={2*(2*iq+0.29)}
 
-* nmos stack, a quarter of the output device
+* nmos stack, 1/kstack of the output device
 xmps nab ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*iq} l=8 ad={2*iq*0.29} as={2*iq*0.29} pd={2*(2*iq+0.29)} ps={2*(2*iq+0.29)}
 xmnd2 nab nab nk vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l={lab} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
-xmnd1 nk nk rn4 vss sky130_fd_pr__nfet_g5v0d10v5 w={wn/4} l={lnn} ad={wn/4*0.29} as={wn/4*0.29} pd={2*(wn/4+0.29)} ps={2*(wn/4+0.29)}
-xrsn4 rn4 rn3 vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
-xrsn3 rn3 rn2 vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
-xrsn2 rn2 rn1 vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
-xrsn1 rn1 vss vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
+xmnd1 nk nk rn4 vss sky130_fd_pr__nfet_g5v0d10v5 w={wn/kstack} l={lnn} ad={wn/kstack*0.29} as={wn/kstack*0.29} pd={2*(wn/kstack+0.29)} ps={2*(wn/kstack+0.29)}
+xrsn4 rn4 rn3 vss sky130_fd_pr__res_high_po w=0.35 l={lrn*kstack/4}
+xrsn3 rn3 rn2 vss sky130_fd_pr__res_high_po w=0.35 l={lrn*kstack/4}
+xrsn2 rn2 rn1 vss sky130_fd_pr__res_high_po w=0.35 l={lrn*kstack/4}
+xrsn1 rn1 vss vss sky130_fd_pr__res_high_po w=0.35 l={lrn*kstack/4}
 
 * output pair and cascodes
 * The cascodes take the Z mirror's gate voltages and its sizes, so the output pair sees the

@@ -6,26 +6,18 @@ from pathlib import Path
 
 import klayout.db as db
 
+from devices import POLY_END, cuts, implants, label, mim, ptap, rect, resistor, start, via1, write
+
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build/gds/gcm_core.gds"
 
 # The twins keep the size of X2's Miller caps, so we read it from the same parameter.
 WC_X2 = float(re.search(r"^\.param\s+wc_x2\s*=\s*([\d.]+)", (ROOT / "cells/gcm_miller.spice").read_text(), re.M)[1])
 
-LAYERS = {
-    "tap": (65, 44), "poly": (66, 20), "poly_rs": (66, 13), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "psdm": (94, 20), "npc": (95, 20),
-}
-TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-
 # resistor units
 UNIT_W, UNIT_L = 0.35, 69.25
 RX1_W, RX1_L = 5.73, 0.51
 PITCH = 0.83
-HEAD = 2.0
-POLY_END = 2.08
 TAP_GAP = 0.8
 
 # MIMs
@@ -33,96 +25,7 @@ C1_SIDE = 100.0
 MARGIN = 1.0
 TWIN_GAP = 4.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("gcm_core")
-
-
-def nm(value):
-    return int(round(value * 1000 / 5)) * 5
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-    return box.to_dtype(layout.dbu)
-
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, nm(x), nm(y)))
-
-
-def cuts(layer, box, size, space, inset):
-    """Square cuts centred in box, at least inset from its edges."""
-    size, pitch = nm(size), nm(size + space)
-    room_x, room_y = nm(box.width() - 2 * inset), nm(box.height() - 2 * inset)
-    nx, ny = max((room_x - size) // pitch + 1, 1), max((room_y - size) // pitch + 1, 1)
-    x0 = nm(box.center().x) - ((nx - 1) * pitch + size) // 2
-    y0 = nm(box.center().y) - ((ny - 1) * pitch + size) // 2
-    x0, y0 = x0 - x0 % 5, y0 - y0 % 5
-    shapes = top.shapes(layout.layer(*LAYERS[layer]))
-    for i in range(nx):
-        for j in range(ny):
-            shapes.insert(db.Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size))
-
-
-def via1(x, y):
-    """Two via1 cuts stacked in y, with met1 and met2 landings."""
-    for layer in ("met1", "met2"):
-        rect(layer, x - 0.13, y - 0.33, x + 0.13, y + 0.33)
-    for dy in (-0.16, 0.16):
-        rect("via1", x - 0.075, y + dy - 0.075, x + 0.075, y + dy + 0.075)
-
-
-# res_high_po strip
-
-def resistor(x, y, w, l):
-    """A vertical strip with its body from y to y + l; returns its bottom and top met1 heads."""
-    rect("poly", x - w / 2, y - POLY_END, x + w / 2, y + l + POLY_END)
-    rect("poly_rs", x - w / 2, y, x + w / 2, y + l)
-
-    # slotted contacts 0.71 apart, as the kit's generator places them
-    slots = max(int((w - 0.16 + 0.52) / 0.71 + 1e-6), 1)
-    first = x - (slots - 1) * 0.71 / 2
-    heads = []
-    for start in (y - HEAD, y + l):
-        for n in range(slots):
-            rect("licon", first + n * 0.71 - 0.095, start, first + n * 0.71 + 0.095, start + HEAD)
-        rect("li", x - w / 2, start - 0.08, x + w / 2, start + HEAD + 0.08)
-        inset = 0.015 if w < 0.5 else 0.06  # six mcons on a narrow head
-        cuts("mcon", db.DBox(x - w / 2, start, x + w / 2, start + HEAD), 0.17, 0.19, inset)
-        heads.append(rect("met1", x - w / 2, start - 0.045, x + w / 2, start + HEAD + 0.045))
-    return heads
-
-
-def implants(x1, y1, x2, y2):
-    """psdm, npc and the RPM marker around strips whose poly spans the box."""
-    rect("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
-    rect("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
-    rect("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
-
-
-def ptap(x, y1, y2):
-    """Substrate tie column 0.41 wide, up to met1."""
-    tap = rect("tap", x - 0.205, y1, x + 0.205, y2)
-    rect("psdm", x - 0.33, y1 - 0.125, x + 0.33, y2 + 0.125)
-    rect("li", x - 0.205, y1, x + 0.205, y2)
-    cuts("licon", tap, 0.17, 0.33, 0.12)
-    cuts("mcon", tap, 0.17, 0.33, 0.12)
-    rect("met1", x - 0.205, y1, x + 0.205, y2)
-
-
-def mim(x, y, side, straps):
-    """capm with its met4 top plate; the met3 bottom plate is drawn apart. Returns capm and the top bus."""
-    capm = rect("capm", x, y, x + side, y + side)
-
-    # Met4 is a comb of via3 columns, not a full cover. Magic's sky130A rules extract met4 over
-    # capm as met4 to met3 overlap, which capm shields in silicon: a full cover put 0.9 pF on c.
-    pitch = (side - 1.0) / (straps - 1)
-    for n in range(straps):
-        column = rect("met4", x + 0.3 + n * pitch, y + 0.3, x + 0.7 + n * pitch, y + side - 0.3)
-        cuts("via3", column, 0.2, 0.2, 0.1)
-    return capm, rect("met4", x + 0.3, y + side - 1.1, x + side - 0.3, y + side - 0.3)
+start("gcm_core")
 
 
 # C1, and the twins stacked beside it
@@ -229,5 +132,4 @@ via1(units[26][1].center().x, q_y)
 x2_pin = riser(1, q_y + 1.2)
 label("met1", "x2", x2_pin.center().x, x2_pin.top - 0.2)
 
-OUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUT))
+write(OUT)
