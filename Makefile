@@ -75,7 +75,7 @@ gds:
 	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 
 layout-png: gds
-	$(PYTHON) layout/render.py
+	$(PYTHON) layout/render.py $(notdir $(basename $(LAYOUTS)))
 
 .PHONY: crossings
 

@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
-"""Render build/gds/gcm_core.gds to doc/gcm_core_layout.png with the kit's layer colours."""
+"""Render build/gds/CELL.gds to doc/CELL_layout.png with the kit's layer colours."""
 
 import os
+import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-GDS = ROOT / "build/gds/gcm_core.gds"
-PNG = ROOT / "doc/gcm_core_layout.png"
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
-view = lay.LayoutView()
-view.load_layout(str(GDS), True)
-view.load_layer_props(str(LYP))
-view.max_hier()
-view.zoom_box(view.active_cellview().cell.dbbox().enlarged(3, 3))
-view.save_image(str(PNG), 1000, 640)
-print(f"wrote {PNG.relative_to(ROOT)}")
+for cell in sys.argv[1:] or ["gcm_core"]:
+    gds = ROOT / f"build/gds/{cell}.gds"
+    png = ROOT / f"doc/{cell}_layout.png"
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(LYP))
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox().enlarged(3, 3)
+    view.zoom_box(box)
+    width = 1000
+    view.save_image(str(png), width, max(int(width * box.height() / box.width()), 200))
+    print(f"wrote {png.relative_to(ROOT)}")
