@@ -60,19 +60,4 @@ xmdis dis k2 c vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * W=6 L=16: three units, limits the discharge to about 3 uA
 xmlim dis ng vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wire load
-cw_ibias ibias vss 5f
-cw_c c vss 5f
-cw_ibx1 ibx1 vss 5f
-cw_ibm1 ibm1 vss 5f
-cw_ibx2 ibx2 vss 5f
-cw_ibm2 ibm2 vss 5f
-cw_ibw2 ibw2 vss 5f
-cw_ng ng vss 5f
-cw_nd nd vss 3f
-cw_pb pb vss 2f
-cw_inj inj vss 2f
-cw_k k vss 2f
-cw_k2 k2 vss 2f
-cw_dis dis vss 2f
 .ends gcm_bias

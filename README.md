@@ -128,11 +128,11 @@ Magic's and KLayout's DRC and netgen's LVS, and holds R2/R1 at 49.00 at tt, ss_c
 
 | block | file | ports | what it does |
 |---|---|---|---|
-| bias | cells/gcm_bias.spice | vdd vss ibias c ibx1 ibm1 ibx2 ibm2 ibw2 | cascode mirror from the 10 uA bench current, five 1 uA sinks, start-up injector and clamp on c |
+| bias | cells/gcm_bias.spice, layout/gcm_bias.py | vdd vss ibias c ibx1 ibm1 ibx2 ibm2 ibw2 | cascode mirror from the 10 uA bench current, five 1 uA sinks, start-up injector and clamp on c, drawn |
 | input buffer | cells/cfoa_input.spice | vdd vss y x fb gp gn vcp vcn ib | class-AB follower from Y to X: PMOS-input folded cascode, floating class-AB control, cascoded common-source output pair with poly degeneration |
 | mirror | cells/cfoa_mirror.spice | vdd vss gp gn vcp vcn z ib | cascoded 1:1 copy of the output pair into Z; makes the cascode gates for both |
 | output buffer | cells/cfoa_output.spice | vdd vss z w fb vcp vcn ib | the input buffer used from Z to W |
-| node CFOA (U1) | cells/cfoa_node.spice | vdd vss y x fbx z ibx ibm | X1 and its Z1 copy, with their sizes; no W stage |
+| node CFOA (U1) | cells/cfoa_node.spice, layout/cfoa_node.py | vdd vss y x fbx z ibx ibm | X1 and its Z1 copy, with their sizes, and X1's Miller caps; no W stage; drawn |
 | capacitor CFOA (U2) | cells/cfoa_cap.spice | vdd vss y x fbx z w fbw ibx ibm ibw | X2, its Z2 copy and W2, with their sizes |
 | passive core | cells/gcm_core.spice, layout/gcm_core.py | plate x1 c q x2 w2 vdd vss | Rx1, C1, the two Miller twins, and R1 and R2 from 28 equal half units in an ABBA array, drawn |
 | multiplier | cells/ganocap.spice | vdd vss ibias plate | bias, U1, U2 and the core |
@@ -155,13 +155,13 @@ everything that failed is on the pending list in `signoff/pending`.
     python3 -m pip install numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.12
     make check
 
-`make check` runs the measurement tests, draws the core (`make gds`, into build/gds/), compiles
+`make check` runs the measurement tests, draws every drawn block (`make gds`, into build/gds/), compiles
 the model (`make model`, into build/model/) and runs
 `signoff run` on every configuration in `signoff/`; it is also what CI runs (`.ci/run`).
 `make sim` runs every bench at the typical corner and prints its figures, and
 `make sim CORNER=ss_cold` runs another corner. `make dc200` runs the DC error over 200
 mismatch samples, `make crossings` the corner crossings of doc/crossings.md, and
-`make layout-png` redraws doc/gcm_core_layout.png. `make plots` redraws the datasheet's curves
+`make layout-png` redraws the layout pictures (doc/*_layout.png). `make plots` redraws the datasheet's curves
 from the run folders of a sign-off run (matplotlib 3.11.2, which the target installs).
 
 ## Layout of the repository
@@ -169,11 +169,11 @@ from the run folders of a sign-off run (matplotlib 3.11.2, which the target inst
 | path | contents |
 |---|---|
 | cells/ | one block a file: gcm_bias, cfoa_input, cfoa_mirror, gcm_core (leaf blocks), cfoa_output, cfoa_node, cfoa_cap, ganocap, and gcm_miller (the shared Miller cap size) |
-| layout/ | the klayout.db script that draws gcm_core, and the script that renders its PNG |
-| benches/ | ngspice decks, one for each bench of signoff/ganocap.toml and signoff/gcm_core.toml |
+| layout/ | one klayout.db script for each drawn block (gcm_core, cfoa_node, gcm_bias), the module of device shapes that they share (devices.py), and the script that renders their PNGs |
+| benches/ | ngspice decks, one for each bench of the configurations in signoff/ |
 | meas/ | measurement code that the benches run after ngspice (phase, noise, step, loop margin), and the model fit |
 | model/ | the Verilog-A model of the plate |
 | tests/ | pytest tests of the measurement code, with generated inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the configurations (ganocap; gcm_core for the drawn core; ganocap_crossing for the one corner crossing kept as a row), the locked limits of the specification and the pending list |
+| signoff/ | the configurations (ganocap; gcm_core, cfoa_node and gcm_bias for the drawn blocks alone; ganocap_crossing for the one corner crossing kept as a row; ganocap_schematic for the rows that read inside a device), the locked limits of the specification and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
 | doc/ | the datasheet and its plots (with their generator), the design review table, the record of design failures and the crossings |

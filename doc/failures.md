@@ -159,6 +159,29 @@ rows of via3, which leaves 164 fF and 17 fF (`signoff run signoff/gcm_core.toml`
 238). That wiring and what is left of the overcount raise K_eff by
 about 0.9% at tt (`ac`, 51.06 extracted against 50.62 on the schematic).
 
+## Drawn U1 (cfoa_node)
+
+**Met3 landings below the minimum area.** The first via stacks from met1 to met4 left met3
+pads smaller than the kit's minimum area (0.24 um2) where a stack only passes through. Every
+stack now lands on a met3 pad of at least that area.
+
+**Latch-up reach of long fingers.** Fingers 16 um long with a substrate tie on one side only
+left the far end of the diffusion beyond the kit's latch-up reach (rules LU.2 and LU.3).
+Each device row now has a tie row on both sides.
+
+**First floorplan.** The first U1 took 17,531 um2 (`signoff run signoff/cfoa_node.toml`), with
+the resistor array and the two MIMs side by side. The devices are now placed in stacks
+beside the array and the MIMs sit over the resistor array, which gives 12,007 um2.
+
+**Shorts found by lvs.** A MIM's bottom-plate drop landed on a resistor chain's met3 riser
+and shorted it to the plate, and the x track ran under the pt plate and joined the two nets.
+The chain risers now run on met4 clear of the plates, and the script stops with an error when
+a track other than the array's lowest ones would run under a MIM.
+
+**Stack placer that never ended.** The placer shifted each strip until its risers cleared
+the others', with spacings that no shift could meet, and never stopped. It now uses the drawn
+spacings (0.42 um beside a met2 landing, 0.62 um on met4) over a bounded number of shifts.
+
 ## Model (ganocap.va and its fit)
 
 **Rnet without X1's own delay.** The first fit took Rnet as X1's output resistance less the
