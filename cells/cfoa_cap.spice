@@ -7,19 +7,25 @@
 .subckt cfoa_cap vdd vss y x fbx z w fbw ibx ibm ibw
 
 * X2 drives R2
-* 1 MOhm degeneration and 0.3 uA in the output pair set Z2's noise, offset and delay.
-* lnn=4 on the nmos pair for flicker; W=8 L=4 loads gn enough to take the X2 margin
-* below 45 degrees. The Miller caps keep the size of their twins in gcm_core.
+* 1 MOhm degeneration sets Z2's noise, offset and delay. Twice the resistance at the same
+* drop took 9.4 degrees off X2's margin at tt and brought back the limit cycle below.
+* lp=4 and lnn=6 for Vth matching and flicker, since Z2 copies the pair's offset K times,
+* and wn=3 keeps the gate load on gn, which sets X2's margin at ss_cold.
+* kstack=2 and iq=0.35 hold the pair at 0.26 to 0.29 uA over the corners.
 * kab=5: behind 1 MOhm the gates must swing volts for a few uA, and with kab=3 a 3 uA
-* pulse on x left X2 in a 400 kHz limit cycle at ss_cold. The extra branch current costs
-* loop gain, so Rx2 at 200 kHz rises past 10 kOhm at ss_hot.
-* ltop=6 moves the pole at d1 up for margin under mismatch. Larger Miller caps would do it
-* too, but they cost supply rejection at 1 kHz.
-xin vdd vss y x fbx gp gn vcp vcn ibx cfoa_input wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
-+ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.3 itail=2 kab=5 wc={wc_x2} wi=40 li=8 lsink=20 ltop=6
+* pulse on x left X2 in a 400 kHz limit cycle at ss_cold. With iq=0.3 the same cycle
+* came back at ss_hot after the 300 uA pulses on w2 and q.
+* lab=3 and ltop=4 take capacitance off gp, gn and d1 for margin under mismatch. gp to gn
+* is at most 1.15 V here (ff_hot), low enough for L=3. Keep the gp and gn wires short,
+* because 20 fF more on each took 2.8 to 4.0 degrees off X2's margin.
+* The Miller caps keep the size of their twins in gcm_core.
+xin vdd vss y x fbx gp gn vcp vcn ibx cfoa_input wp=4 lp=4 wn=3 lnn=6 lrp=1000 lrn=1000
++ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.35 itail=2 kab=5 lab=3 wc={wc_x2} wi=40 li=8 lsink=20
++ ltop=4 kstack=2
 
 * Z2 charges C1 with 1/K of the plate current
-xz vdd vss gp gn vcp vcn z ibm cfoa_mirror wp=4 lp=2 wn=4 lnn=4 lrp=1000 lrn=1000
+* same devices and degeneration as the X2 pair
+xz vdd vss gp gn vcp vcn z ibm cfoa_mirror wp=4 lp=4 wn=3 lnn=6 lrp=1000 lrn=1000
 + wkp=4 lkp=2 wkn=8 lkn=1
 
 * W2 drives R1

@@ -5,7 +5,8 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
 second reading of the plan and the specification added two start-up cases (11 and 12).
 The first cut was then reviewed from its netlists and waveforms (13 to 17), and the change
 that draws the passive core by reading (18 to 20). Cases 21 and 22 are large-signal faults
-found while closing the corners. Every fault below was folded into the design. The last
+found while closing the corners. Cases 23 and 24 come from a reading of the model and
+the datasheet, and 25 to 27 from the plan to draw U1, U2 and the bias block. Every fault below was folded into the design. The last
 column names the bench or test that now covers the case, or says plainly that none does yet.
 
 .. list-table::
@@ -193,3 +194,59 @@ column names the bench or test that now covers the case, or says plainly that no
      - ``recover`` (300 uA into and out of w2 and q) at every corner, and at ss devices with
        low resistance and capacitance at 85 C (signoff/ganocap_crossing.toml); ``startup``
        copies c and d
+   * - 23
+     - The model carries only the noise current on c, which the filter low-passes, and misses
+       X1's own voltage noise in series with the plate. In the 20 kOhm, 2 pF filter the fitted
+       tt model gives 37.56 uV from 10 Hz to 200 kHz against 41.28 uV from the transistors, so
+       a user's simulation with the model passes the 40 uV limit that the part misses.
+     - serious
+     - A series noise voltage at the plate (white and flicker) in the model, fitted from X1's
+       plate noise with c held. The ``model`` bench runs .noise on the filter with the
+       transistors and with the model and prints both integrals.
+     - ``model`` at every corner (row model_noise, within 5%)
+   * - 24
+     - The datasheet says where ganocap is a capacitor but not where the model stops being
+       true. The model stays capacitive above the part's inductive turn near 230 kHz, where
+       only the plate's own 2 pF holds charge, so a user could take ganocap for a decoupling
+       capacitor of a switched load.
+     - moderate
+     - The datasheet's model section gives the turn and says that ganocap must sit behind a
+       buffer and is no decoupling capacitor.
+     - ``ac`` prints the turn (f_inductive) at every corner; the datasheet text itself is
+       not tested
+   * - 25
+     - Once only the four leaves are listed, signoff builds cfoa_node and cfoa_cap from their
+       own files, which include no stage, so lvs and pex stop on a missing cfoa_input. The
+       crossing configuration still listed the stages and would keep simulating schematic
+       CFOAs.
+     - serious
+     - Each cell file includes every cell that it instances, and ganocap includes the four
+       leaves. Every configuration that simulates the multiplier lists gcm_bias, cfoa_node,
+       cfoa_cap and gcm_core and no stage.
+     - lvs and pex of each drawn leaf (signoff/gcm_core.toml, cfoa_node.toml, gcm_bias.toml);
+       every bench of signoff/ganocap.toml, which builds the schematic cfoa_cap from its own
+       file; the run of signoff/ganocap_crossing.toml
+   * - 26
+     - Extraction lists the devices in another order, so the fixed mismatch seeds land on
+       other devices. The DC error (-19.51 mV at 30 samples) scatters by about 2 mV with each
+       new draw, and the least loop margin under mismatch (45.79 degrees) also takes the
+       wires' load, so a layout edit alone can fail either locked row.
+     - serious
+     - Margin before U2 is drawn: at most 17.5 mV of DC error at 30 samples and at least 47
+       degrees of loop margin at every corner. X2 and Z2 at W=3 L=6 (NMOS) and L=4 (PMOS), X2's
+       class-AB devices at L=3, its top mirror at L=4 and its bias stack at half the output
+       device. A larger Z2 degeneration at the same drop cost X2 9.4 degrees and was dropped
+       (Failures, Margin before drawing U2).
+     - ``dc`` (row dc_error, within 14.30 mV at every corner) and ``stab`` (row
+       stability_mismatch, least sample 47.54 degrees at ff_hot) with 30 samples at every
+       corner; the 200-sample DC error at tt (within 14.75 mV)
+   * - 27
+     - With U1 and the bias simulated as extractions, a row that reads inside a device (the
+       headroom row, the quiescent currents, the noise breakdown by stage) names devices that
+       the extracted netlist does not hold, and cannot run.
+     - moderate
+     - Those rows and prints move to signoff/ganocap_schematic.toml, a configuration of kind
+       models that lists no layout and holds only project rows. The noise breakdown of the
+       extracted run falls back to whole blocks.
+     - ``range`` (row headroom at ss_cold) and ``noise`` (noise_c_on_plate, breakdown by
+       stage) in signoff/ganocap_schematic.toml

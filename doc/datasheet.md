@@ -124,21 +124,16 @@ drawn yet.
 
 ## Using ganocap
 
-In a schematic, instance the top cell and include its cells:
+In a schematic, include the top cell, which includes the cells it instances, and instance it:
 
-    .include cells/cfoa_output.spice
-    .include cells/cfoa_node.spice
-    .include cells/cfoa_cap.spice
     .include cells/ganocap.spice
-    .include cells/gcm_bias.spice
-    .include cells/cfoa_input.spice
-    .include cells/cfoa_mirror.spice
-    .include cells/gcm_core.spice
     xcap vdd 0 ibias plate ganocap
 
-For the drawn core, build it with `make gds` and extract it with
-`signoff extract signoff/gcm_core.toml gcm_core`, which writes build/extracted/gcm_core.spice
-with the schematic's port order. Include that file in place of cells/gcm_core.spice.
+For the drawn blocks (gcm_core, cfoa_node and gcm_bias), build them with `make gds` and
+extract each with `signoff extract signoff/BLOCK.toml BLOCK`, which writes
+build/extracted/BLOCK.spice with the schematic's port order. Include those files ahead of
+cells/ganocap.spice, because ngspice keeps the first definition of a subcircuit and ignores
+the schematic's.
 
 For a system simulation, the Verilog-A model stands for the whole capacitor. Build it with
 `make model` (OpenVAF) and load the OSDI file in your own ngspice deck:

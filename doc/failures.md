@@ -159,6 +159,56 @@ rows of via3, which leaves 164 fF and 17 fF (`signoff run signoff/gcm_core.toml`
 238). That wiring and what is left of the overcount raise K_eff by
 about 0.9% at tt (`ac`, 51.06 extracted against 50.62 on the schematic).
 
+## Margin before drawing U2
+
+Before U2 is drawn, the DC error and the least loop margin under mismatch needed room: at most
+17.5 mV at 30 samples and at least 47 degrees at every corner, against -19.51 mV and 45.79
+degrees on commit 53afc89. Every attempt below ran with U1 and the bias block extracted and
+only cells/cfoa_cap.spice changed. "Screen" means signoff's own decks of a `signoff sim` run
+rerun with only U2's text replaced (stab at tt, ss_cold and ff_hot, nominal and at the three
+samples that were worst at the start; recover at ss_hot 1.2 V and ss_cold 1.5 V; noise at tt;
+psrr at ss_hot 1.5 V; dc at 30 samples at ss_cold and tt, 1.5 V). A margin written "a / b" is
+the nominal one and the least of those samples, never a full 30-sample minimum.
+
+| attempt | change in X2 and Z2 | X2 margin, tt; ss_cold; ff_hot | other figures | verdict |
+|---|---|---|---|---|
+| 1 | lp=4 wn=3 lnn=6, lab=3 ltop=4 kstack=2, iq=0.3 | 49.85; 48.44 / 47.41; 48.04 / 46.67 (`stab`, 30 samples) | DC error 13.88 mV, noise 39.38 uV; `recover` 208 mV at ss_hot 1.2 V, X2 in a 360 kHz cycle after the w2 and q pulses | dropped: recovery |
+| 2 | attempt 1 with one change reverted (kstack=4, lab=4, or lp=2 wn=4 lnn=4) | | each ends the cycle (0.33 to 0.36 mV), ltop=6 does not (176 mV) | the cycle is marginal |
+| 3 | attempt 1, kstack=4 | 47.92; 46.38 / 45.85; 52.58 / 51.26 | | dropped: ss_cold margin |
+| 4 | attempt 1, lab=4 | 48.51; 47.44 / 46.33; 46.65 / 45.29 | | dropped: margin |
+| 5 | attempt 1, kstack=4 and lab=4 | 46.41; 46.10 / 45.55; 51.12 / 49.77 | | dropped: margin |
+| 6 | attempt 1, kstack=3 | 49.45; 47.50 / 46.94; 50.95 / 49.63 | | dropped: ss_cold margin |
+| 7 | 2 MOhm degeneration in X2 and Z2 with less current (iq=0.21, 0.193 uA at tt, so more drop) | 42.26; 42.80 / 41.94; 40.02 / 38.33 | X2 limit cycle after the pulses (446 mV at ss_hot) | dropped: margin and recovery |
+| 7b | 2 MOhm at the same drop (kstack=1.3, 0.125 uA at tt) | 40.44; 42.19 / 40.90; 36.96 / 35.20 | DC error 10.53 mV, noise 33.11 uV, psrr_1k 60.80 dB; X2 limit cycle after the pulses (448 mV at ss_hot) | dropped: margin and recovery |
+| 8 | attempt 1, iq=0.4 | 51.41; 48.37 / 48.00; 50.46 / 49.40 | noise 40.08 uV, psrr_1k 60.60 dB, DC error 14.66 mV | dropped: noise |
+| 9 | attempt 1, iq=0.5 | 50.48; 46.58 / 46.40; 52.18 / 51.26 | | dropped: ss_cold margin |
+| 10 | attempt 8, ltop=3 | 51.74; 48.62 / 48.19; 50.84 / 49.70 | noise 40.32 uV, DC error 16.55 mV | dropped: noise, DC error |
+| 11 | attempt 8, kab=6 | 50.62; 48.33 / 47.95; 49.85 / 48.87 | | dropped: no gain |
+| 12 | attempt 8, wn=4 lnn=4 | 51.73; 49.50 / 48.99; 50.59 / 49.54 | noise 40.67 uV | dropped: noise |
+| 13 | attempt 8, wn=3 lnn=4 | 51.86; 49.97 / 49.59; 50.75 / 49.71 | noise 41.38 uV | dropped: noise |
+| 14 | attempt 8, wn=4 lnn=5 | 51.48; 48.58 / 48.07; 50.41 / 49.35 | | dropped: no gain |
+| 15 | attempt 8, wn=4 lnn=4, ltop=3 | 52.06; 49.76 / 49.18 | noise 40.91 uV, DC error 16.89 mV | dropped: noise, DC error |
+| 16 | attempt 1, iq=0.35, X2 input pair li=6 | 49.69; 47.67 / 46.80; 48.37 / 47.11 | | dropped: margin |
+| 17 | attempt 1, iq=0.35, X2 input pair wi=30 | 53.00; 50.69 / 50.05; 51.50 / 50.39 | noise 40.02 uV, psrr_1k 60.27 dB | dropped: noise, psrr room |
+| 18 | attempt 1, iq=0.35 | 50.79; 48.81 / 48.05; 49.30 / 47.54 (`stab`, 30 samples) | below | kept |
+
+The kept design was run with `signoff sim signoff/ganocap.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_hot` for every bench, on the cells of this section's commit. The DC error
+lies within 14.30 mV (ss_cold, 1.5 V) and the least loop margin of 30 samples is 49.65 degrees
+at tt, 48.05 at ss_cold, 49.78 at ss_hot and 47.54 at ff_hot (W2, which did not change). Every
+other row is met at every corner, and at the crossing of signoff/ganocap_crossing.toml. The
+noise fell to 39.75 uV at tt, inside its 40 uV limit, X2's output resistance at 200 kHz to
+4.40 kOhm at ss_hot (met at every corner), and Z2's offset sigma to 2.69 nA at tt. At ss_hot
+iq=0.31 to 0.33 already ends the recovery cycle (0.36 mV), so 0.35 is not at its edge. With
+the wire loads on gp and gn raised from 6 to 26 fF, the screened X2 margin falls to 45.23
+degrees at ss_cold and 44.51 at ff_hot, so the drawn U2 must keep those two nets within about
+5 fF of their estimates.
+
+The larger degeneration at the same drop (7b) would have brought the noise to 33 uV and the
+DC error to 10.5 mV, but nothing inside U2 buys back 9 to 11 degrees of X2 margin. The Miller
+caps are tied to their twins in the core, and a smaller X2 input gm costs supply rejection at
+1 kHz (attempt 17).
+
 ## Drawn U1 (cfoa_node)
 
 **Met3 landings below the minimum area.** The first via stacks from met1 to met4 left met3
