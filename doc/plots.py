@@ -66,7 +66,7 @@ def impedance(spec, label):
     magnitude.legend(fontsize=8)
     magnitude.grid(True, which="both", alpha=0.3)
     phase.grid(True, which="both", alpha=0.3)
-    magnitude.set_title("Plate impedance, extracted core (dashed: 1.5 V reference)")
+    magnitude.set_title("Plate impedance, drawn blocks extracted (dashed: 1.5 V reference)")
     save(figure, "impedance.png", label)
 
 

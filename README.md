@@ -33,86 +33,94 @@ lifts c off 0 V and a clamp that pulls it down from near vdd.
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of commit
-53afc89 (`signoff run signoff/ganocap.toml`, 328 s of simulation on 8 cores, the whole CI
-370 s). The corners are those of the specification: tt, ss at 3.0 V and -40 C and 85 C, and ff
-at 3.6 V and 85 C, with both reference ends where the row asks for them. The CFOAs and the
-bias block are schematics with junction areas and estimated wire loads. The passive core
-(gcm_core) is drawn, and every bench simulates its Magic extraction (capacitance only), so
-the K and phase rows are extracted figures. The model row compares the Verilog-A model,
-fitted from block runs at each corner, with the transistors.
+Every figure below comes from `signoff sim signoff/ganocap.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_hot` runs of every bench on the design of commit 6e1f900 (noise and power
+at tt, their rows' corner), which run each mismatch row at all four corners. The corners are
+those of the specification: tt, ss at 3.0 V and -40 C and 85 C, and ff at 3.6 V and 85 C, with
+both reference ends where the row asks for them. The passive core (gcm_core), U1 (cfoa_node)
+and the bias block (gcm_bias) are drawn, and every bench simulates their Magic extractions
+(capacitance only). U2 (cfoa_cap) is still a schematic with junction areas and estimated wire
+loads. The model rows compare the Verilog-A model, fitted from block runs at each corner,
+with the transistors. The sign-off itself is `signoff run` in CI, whose last line per
+configuration is the verdict.
 
 | row | limit | worst over the corners | where | status |
 |---|---|---|---|---|
-| K_eff at 10 kHz, extracted core | 46 to 54 | 50.96 to 51.23 | ss_cold, ff_hot | met |
-| K_eff, 30 mismatch samples | 46 to 54 | 49.54 to 51.95 | tt | met |
-| phase, 2 to 100 kHz, extracted core | -96 to -84 deg | -90.70 to -89.74 deg | ss_hot, ss_cold | met |
-| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -99.28 deg | ss_hot, 1.5 V | not met |
-| noise, 10 Hz to 200 kHz | at most 40 uV | 41.28 uV | tt | not met |
-| spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 379.3 nV/rtHz | tt | not met |
-| DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | -19.51 mV | tt, 1.5 V | met |
-| settling of the 1.2 to 1.5 V step to 0.1% | at most 250 us | 179.8 us | ss_hot | met |
-| overshoot of that step | at most 2% | 0.0% | every corner | met |
-| k_tran, capacitive charge over C1 | 46 to 54 | 51.03 at tt, 50.91 to 51.19 | every corner | met |
-| power at 3.3 V | at most 250 uW | 158.1 uW | tt | met |
-| least phase margin of every loop | at least 45 deg | 47.29 deg (X2) | ss_cold | met |
-| least phase margin, 30 mismatch samples at tt and ss_cold | at least 45 deg | 45.79 deg | tt | met |
-| start-up from a 10 us or 1 ms ramp | at most 500 us | 172.5 us | ss_hot | met |
-| supply rejection at 1 kHz and 10 kHz | at least 60 and 40 dB | 60.89 and 44.31 dB | ss_hot, 1.5 V | met |
-| model filter corner against the transistors | +/-5% | +0.09 to +0.13% | every corner | met |
-| model's parallel conductance Gp | at most 150 nS | 0.097 to 0.170 nS | every corner | met |
+| K_eff at 10 kHz | 46 to 54 | 50.99 to 51.26 | ss_cold, ff_hot | met |
+| K_eff, 30 mismatch samples at tt | 46 to 54 | 50.34 to 53.24 | tt | met |
+| phase, 2 to 100 kHz | -96 to -84 deg | -90.37 to -89.56 deg | ff_hot 1.5 V, ss_hot 1.2 V | met |
+| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -93.60 to -89.52 deg | ff_hot 1.5 V, ss_hot 1.2 V | met |
+| noise, 10 Hz to 200 kHz | at most 40 uV | 39.75 uV | tt | met |
+| spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 356.8 nV/rtHz | tt | not met |
+| DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | 14.30 mV | ss_cold, 1.5 V | met |
+| settling of the 1.2 to 1.5 V step to 0.1% | at most 250 us | 180.0 us | ss_hot | met |
+| overshoot of that step | at most 2% | 0.0000002% | ss_hot | met |
+| k_tran, capacitive charge over C1 | 46 to 54 | 50.93 to 51.21 | ss_cold, ff_hot | met |
+| power at 3.3 V | at most 250 uW | 157.8 uW | tt | met |
+| least phase margin of every loop | at least 45 deg | 48.81 deg (X2) | ss_cold | met |
+| least phase margin, 30 mismatch samples at tt and ss_cold | at least 45 deg | 48.05 deg | ss_cold | met |
+| start-up from a 10 us or 1 ms ramp | at most 500 us | 173.5 us | ss_hot | met |
+| supply rejection at 1 kHz and 10 kHz | at least 60 and 40 dB | 60.76 and 44.28 dB | ss_hot, 1.5 V | met |
+| model filter corner against the transistors | +/-5% | +0.10 to +0.16% | every corner | met |
+| model's parallel conductance Gp | at most 150 nS | 0.10 to 0.20 nS | every corner | met |
+| model's plate noise against the transistors | +/-5% | +0.26 to +0.46% | every corner | met |
 
-The DC error row holds at 200 samples too. `make dc200` on commit 9c9077d, at tt (the row's
-worst corner at 30 samples), gives these figures. Its cells differ from 53afc89 only in W2's
-degeneration, which the 30-sample row does not move (-19.51 mV on both).
+The design was given room on the DC error and the loop margin before U2 is drawn, because an
+extraction moves the fixed mismatch seeds onto other devices. The 30-sample DC error lies within
+14.30 mV at every corner (13.70 mV at tt), and the least loop margin of 30 samples is 49.65,
+48.05, 49.78 and 47.54 degrees at tt, ss_cold, ss_hot and ff_hot (the project's row holds tt
+and ss_cold). The same change brought the noise to 39.75 uV, inside its limit, and X2's output
+resistance at 200 kHz to 8.0 kOhm at worst (ss_cold). doc/failures.md lists every attempt.
+
+The DC error holds at 200 samples too: `signoff sim signoff/ganocap.toml dc --corner tt
+--samples 200` (what `make dc200` runs) on commit 6e1f900 gives these figures.
 
 | reference | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| 1.2 V | -0.17 mV | 5.59 mV | -16.95 mV | 16.60 mV |
-| 1.5 V | -0.18 mV | 5.60 mV | -16.97 mV | 16.61 mV |
+| 1.2 V | 0.32 mV | 4.79 mV | -14.05 mV | 14.70 mV |
+| 1.5 V | 0.32 mV | 4.81 mV | -14.10 mV | 14.75 mV |
 
-The 30-sample figure (-19.51 mV) sits closer to the limit than the 200-sample one because its
-mean happens to fall 1.6 mV low. The largest shares of the sigma are the Z2 copy offset (K times
-4.2 nA through the 20 kOhm source, about 4.2 mV), the Z1 copy offset and the difference of the
-W2 and X2 offsets.
+The largest shares of the sigma are the Z2 copy offset (K times 2.7 nA through the 20 kOhm
+source, about 2.7 mV), the Z1 copy offset and the difference of the W2 and X2 offsets.
 
-Drawing the core moved K_eff up by 0.40 to 0.50 (0.8 to 1.0%) and the phase at 100 kHz by
-+0.02 to +0.03 degrees at every corner and reference end. Most of the K step is the wiring
-capacitance that the extraction puts on c (238 fF on the whole core, 164 fF of it from c to
-vss), which C1 does not count. These figures come from `signoff sim signoff/ganocap.toml ac
---corner tt,ss_cold,ss_hot,ff_hot --samples 0`, run once with `--schematic` and once without,
-on commit 9c9077d (W2 at lrp = lrn = 20). The extracted K of 53afc89 spans the same 50.96 to
-51.23. In the sign-off run of 53afc89 the plate impedance turns inductive between 229 kHz (ss_hot) and
-287 kHz (ss_cold), so ganocap is a capacitor up to about 230 kHz.
+In the same runs the plate impedance turns inductive between 212 kHz (ss_hot) and 265 kHz
+(ss_cold), so ganocap is a capacitor up to about 210 kHz. Drawing U1 moved that turn down
+(284 to 260 kHz at tt) and took about 3 degrees off X1's margin (62.2 to 59.1 degrees at tt),
+in `ac` and `stab` runs at tt with U1 as its schematic and as its extraction before the margin
+change, because its extracted nets carry more capacitance than the estimates did (85 fF on
+X1's folding node, 71 fF on x, 103 fF on the tail).
 
 The project's own rows hold the start-up cases, the large-signal recovery and the blocks to
 their budgets. After every start-up run, in 10 mismatch samples at ss_cold too, the plate ends
-within 14 mV of the reference with c on the plate, and a 10 mV step then shows K from 49.1 to
-52.3. After 200 ns current pulses of 300 uA into w2 and q and 30 uA into x2, w2 and x2 are
-back within 0.33 mV of c 25 us later at every corner, and at the crossing of slow devices with
+within 12 mV of the reference with c on the plate, and a 10 mV step then shows K from 49.3 to
+53.4. After 200 ns current pulses of 300 uA into w2 and q and 30 uA into x2, w2 and x2 are
+back within 0.37 mV of c 25 us later at every corner, and at the crossing of slow devices with
 low resistance at 85 C (signoff/ganocap_crossing.toml). Every X, W and Z device keeps at least
-351 mV of Vds - Vdsat over the reference range at ss_cold. The Z2 mirror's gain lies within
-0.03% of 1, but its noise (0.27 to 0.37 pA/rtHz at 1 kHz against 0.2), its quiescent offset
-(4.2 nA sigma against 2 nA) and X2's output resistance at 200 kHz (12.7 kOhm at ss_hot against
-10 kOhm) miss their budget lines. The corners were crossed once outside CI (fast devices at
-3.0 V, slow devices at 3.6 V, and the passives skewed against the transistors). There the
-recovery row first failed with slow devices, low resistance and 85 C, W2's degeneration was
-raised for it, and on the final design every row held at every crossing but z2_noise, as
-doc/crossings.md records. `signoff/pending` lists every row and
-part that is not met or not built, with its reason.
+303 mV of Vds - Vdsat over the reference range at tt and ss_cold (signoff/ganocap_schematic.toml,
+which reads inside the schematic devices). The Z2 mirror's gain lies within 0.02% of 1, but
+its noise (0.25 to 0.33 pA/rtHz at 1 kHz against 0.2) and its quiescent offset (2.7 nA sigma
+at tt against 2 nA) miss their budget lines. The corners were crossed once outside CI, on an
+earlier design (doc/crossings.md). `signoff/pending` lists every row and part that is not met
+or not built, with its reason.
 
 The Verilog-A model (model/ganocap.va) is a capacitor K_eff C1 in series with Rnet, with Gp
 across the capacitor, a noise current across it (the noise on c, which the filter low-passes)
-and a noise voltage in series with the plate (X1's own noise, which it does not). The `model` bench fits each parameter from block runs at
-the same corner (the core's ratio, both Z mirror gains, X1's output resistance, the delays of
-the chain, the conductance and noise on c) and then runs the 20 kOhm, 2 pF filter with the
-transistors and with the model. The model reads K 50.90 to 51.16 at 10 kHz against 50.96 to
-51.23 for the transistors, and its filter corner lies within 0.14% of theirs.
-doc/datasheet.md has the curves and explains how to use the model.
+and a noise voltage in series with the plate (X1's own noise, which it does not). The `model`
+bench fits each parameter from block runs at the same corner (the core's ratio, both Z mirror
+gains, X1's output resistance, the delays of the chain, the conductance and noise on c, and
+X1's noise at the plate with c held) and then runs the 20 kOhm, 2 pF filter with the
+transistors and with the model. The model reads K 50.92 to 51.17 at 10 kHz, its filter corner
+lies within 0.17% of the transistors', and its plate noise within 0.5%. doc/datasheet.md has
+the curves and explains how to use the model.
 
-The drawn core (doc/gcm_core_layout.png) takes 16,296 um2 (about 160 um by 102 um), passes
-Magic's and KLayout's DRC and netgen's LVS, and holds R2/R1 at 49.00 at tt, ss_cold and ff_hot
-(`signoff run signoff/gcm_core.toml`, SIGNOFF PASS in the same CI run).
+| drawn block | area | size | configuration |
+|---|---|---|---|
+| gcm_core (doc/gcm_core_layout.png) | 16,296 um2 | 160 um by 102 um | signoff/gcm_core.toml: R2/R1 = 49.00 at tt, ss_cold and ff_hot |
+| cfoa_node (doc/cfoa_node_layout.png) | 12,007 um2 | 167 um by 72 um | signoff/cfoa_node.toml: Z1 copy error at most 0.01% |
+| gcm_bias (doc/gcm_bias_layout.png) | 4,571 um2 | 256 um by 18 um | signoff/gcm_bias.toml: least sink current 1.01 uA |
+
+Each passes Magic's and KLayout's DRC and netgen's LVS in its own configuration, which also
+extracts it and runs one row on that block alone at tt, ss_cold and ff_hot.
 
 
 ## Pins

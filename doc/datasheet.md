@@ -58,57 +58,68 @@ leak at most 0.15 pA into c.
 
 ## Performance
 
-Every figure comes from the sign-off run of commit 53afc89 that `.ci/run` made on a clean
-clone (`signoff run signoff/ganocap.toml`), over the four corners of the specification (tt; ss
-at 3.0 V and -40 C and 85 C; ff at 3.6 V and 85 C) and both reference ends where the row asks
-for them. Typical is tt.
+Every figure comes from `signoff sim signoff/ganocap.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_hot` runs of every bench on the design of commit 6e1f900 (noise and power
+at tt), over the four corners of the specification (tt; ss at 3.0 V and -40 C and 85 C; ff at
+3.6 V and 85 C) and both reference ends where the row asks for them. Typical is tt.
 
 | parameter | condition | min | typical | max | limit | source |
 |---|---|---|---|---|---|---|
-| K_eff = Ceq/C1 | 10 kHz | 50.96 | 51.09 | 51.23 | 46 to 54 | extracted |
-| K_eff, 30 mismatch samples | 10 kHz, tt | 49.54 | | 51.95 | 46 to 54 | extracted |
-| impedance phase | 2 to 100 kHz | -90.70 deg | -90.40 to -90.00 deg | -89.74 deg | -96 to -84 deg | extracted |
-| impedance phase (stretch) | 2 to 200 kHz | -99.28 deg | -92.24 to -90.00 deg | -89.74 deg | -96 to -84 deg | extracted, not met at ss_hot |
-| output noise | 10 Hz to 200 kHz, noiseless reference | | 41.28 uV | | at most 40 uV | extracted core, .noise, not met |
-| spot noise (stretch) | 1 kHz | | 379.2 nV/rtHz | | at most 150 nV/rtHz | extracted core, .noise, not met |
-| DC error, mean - 3 sigma and mean + 3 sigma | 30 samples, before trim | -19.51 mV | -19.51 and 16.24 mV | 16.24 mV | within 20 mV | transistors |
-| settling of a 1.2 to 1.5 V step to 0.1% | 1 us edges | 115.2 us | 141.8 us | 179.8 us | at most 250 us | transistors |
-| overshoot of that step | | 0% | 0% | 0.0000002% | at most 2% | transistors |
-| capacitive charge of the step over C1 | | 50.91 | 51.03 | 51.19 | 46 to 54 | transistors |
-| power | 3.3 V, bias current included | | 158.1 uW | | at most 250 uW | transistors |
-| least phase margin of every loop | | 47.29 deg | 47.76 deg | 50.01 deg | at least 45 deg | transistors |
-| least phase margin, 30 mismatch samples | tt and ss_cold | 45.79 deg | | 48.63 deg | at least 45 deg | transistors |
-| start-up to 0.1% | 10 us and 1 ms supply ramps | 114.5 us | 134.1 us | 172.5 us | at most 500 us | transistors |
-| supply rejection | 1 kHz | 60.89 dB | 62.30 dB | 63.62 dB | at least 60 dB | transistors |
-| supply rejection | 10 kHz | 44.31 dB | 45.20 dB | 45.97 dB | at least 40 dB | transistors |
-| model's -3 dB filter corner against the transistors' | 20 kOhm, 2 pF | +0.09% | +0.10% | +0.13% | within 5% | model |
-| model's Gp | | 0.097 nS | 0.136 nS | 0.170 nS | at most 150 nS | model |
+| K_eff = Ceq/C1 | 10 kHz | 50.99 | 51.12 | 51.26 | 46 to 54 | extracted |
+| K_eff, 30 mismatch samples | 10 kHz, tt | 50.34 | | 53.24 | 46 to 54 | extracted |
+| impedance phase | 2 to 100 kHz | -90.37 deg | -89.99 to -89.73 deg | -89.56 deg | -96 to -84 deg | extracted |
+| impedance phase (stretch) | 2 to 200 kHz | -93.60 deg | -90.09 to -89.70 deg | -89.52 deg | -96 to -84 deg | extracted |
+| output noise | 10 Hz to 200 kHz, noiseless reference | | 39.75 uV | | at most 40 uV | extracted, .noise |
+| spot noise (stretch) | 1 kHz | | 356.8 nV/rtHz | | at most 150 nV/rtHz | extracted, .noise, not met |
+| DC error, mean - 3 sigma and mean + 3 sigma | 30 samples, before trim | -12.42 mV | -11.94 and 13.70 mV | 14.30 mV | within 20 mV | extracted |
+| settling of a 1.2 to 1.5 V step to 0.1% | 1 us edges | 115.2 us | 142.1 us | 180.0 us | at most 250 us | extracted |
+| overshoot of that step | | 0% | 0% | 0.0000002% | at most 2% | extracted |
+| capacitive charge of the step over C1 | | 50.93 | 51.05 | 51.21 | 46 to 54 | extracted |
+| power | 3.3 V, bias current included | | 157.8 uW | | at most 250 uW | extracted |
+| least phase margin of every loop | | 48.81 deg | 50.79 deg | 50.79 deg | at least 45 deg | extracted |
+| least phase margin, 30 mismatch samples | tt and ss_cold | 48.05 deg | | 51.74 deg | at least 45 deg | extracted |
+| start-up to 0.1% | 10 us and 1 ms supply ramps | 114.6 us | 135.3 us | 173.5 us | at most 500 us | extracted |
+| supply rejection | 1 kHz | 60.76 dB | 62.67 dB | 63.37 dB | at least 60 dB | extracted |
+| supply rejection | 10 kHz | 44.28 dB | 45.53 dB | 45.58 dB | at least 40 dB | extracted |
+| model's -3 dB filter corner against the transistors' | 20 kOhm, 2 pF | +0.10% | +0.10% | +0.16% | within 5% | model |
+| model's Gp | | 0.101 nS | 0.140 nS | 0.201 nS | at most 150 nS | model |
+| model's plate noise against the transistors' | 20 kOhm, 2 pF, 10 Hz to 200 kHz | +0.26% | +0.42% | +0.46% | within 5% | model |
 
-The CFOAs and the bias block are schematics with junction areas and estimated wire loads, and
-the passive core is drawn and extracted (capacitance only). "Extracted" marks a figure taken
-with the extracted core, "schematic" one that the specification takes on the schematic, and
-"model" one from the Verilog-A model.
+"Extracted" marks a figure taken with the passive core, U1 and the bias block drawn and
+extracted (capacitance only) and U2 as its schematic with junction areas and estimated wire
+loads, and "model" one from the Verilog-A model.
 
-The DC error holds at 200 samples as well: `make dc200` on commit 9c9077d at tt gives a mean
-of -0.17 mV and a sigma of 5.59 mV at 1.2 V, and -0.18 mV and 5.60 mV at 1.5 V, so mean minus
-and plus three sigma lie within 17.0 mV. That error is a gain error of the reference filter in
-practice, and the ADC's gain calibration removes it.
+The DC error holds at 200 samples as well: `signoff sim signoff/ganocap.toml dc --corner tt
+--samples 200` on commit 6e1f900 gives a mean of 0.32 mV and a sigma of 4.79 mV at 1.2 V, and
+0.32 mV and 4.81 mV at 1.5 V, so mean minus and plus three sigma lie within 14.8 mV. That error
+is a gain error of the reference filter in practice, and the ADC's gain calibration removes it.
 
 ganocap is a capacitor from DC up to the frequency where its impedance turns inductive. That
-happens between 229 kHz (ss_hot) and 287 kHz (ss_cold), where X1's output impedance takes over
-from 1 nF and the plate shows a series resonance (the `ac` bench's f_inductive_khz in the run
-above, and the impedance plot). Up to 100 kHz the phase
-stays within 0.8 degrees of -90, and the filter's corner lies at 6.1 kHz (ss_hot) to 9.6 kHz
-(ff_hot) with the 20 kOhm and 2 pF around it (model bench, transistors).
+happens between 212 kHz (ss_hot) and 265 kHz (ss_cold), where X1's output impedance takes over
+from 1 nF and the plate shows a series resonance (the `ac` bench's f_inductive_khz in the runs
+above, and the impedance plot). Up to 100 kHz the phase stays within 0.5 degrees of -90, and
+the filter's corner lies at 6.1 kHz (ss_hot) to 9.6 kHz (ff_hot) with the 20 kOhm and 2 pF
+around it (model bench, transistors).
 
 Drawing the core raised K_eff by 0.8 to 1.0% against the schematic, mostly through the wiring
 capacitance that the extraction puts on c, and moved the phase at 100 kHz by +0.02 to +0.03
 degrees (`signoff sim signoff/ganocap.toml ac` with and without `--schematic`, commit
-9c9077d). The drawn core takes 16,296 um2 (160 um by 102 um), most of it C1
-(`signoff run signoff/gcm_core.toml` in the same CI run). The CFOAs and the bias block are not
+9c9077d). Drawing U1 took about 3 degrees off X1's margin and moved the inductive turn at tt
+from 284 to 260 kHz.
+
+| drawn block | area | size |
+|---|---|---|
+| gcm_core, the passive core | 16,296 um2 | 160 um by 102 um |
+| cfoa_node, U1 | 12,007 um2 | 167 um by 72 um |
+| gcm_bias, the bias block | 4,571 um2 | 256 um by 18 um |
+
+The areas come from `signoff run` of each block's own configuration. U2 and the top are not
 drawn yet.
 
 ## Curves
+
+The curves come from the run folders of the `signoff sim` runs above (`make plots` with
+PLOT_RUN set to a folder that holds them), and each plot names its run.
 
 ![Plate impedance at every corner against an ideal 1 nF](impedance.png)
 
@@ -121,6 +132,10 @@ drawn yet.
 ![Model against transistors](model.png)
 
 ![Layout of the drawn core](gcm_core_layout.png)
+
+![Layout of U1](cfoa_node_layout.png)
+
+![Layout of the bias block](gcm_bias_layout.png)
 
 ## Using ganocap
 
@@ -138,8 +153,8 @@ the schematic's.
 For a system simulation, the Verilog-A model stands for the whole capacitor. Build it with
 `make model` (OpenVAF) and load the OSDI file in your own ngspice deck:
 
-    .model cap1n ganocap k_eff=49.98 c1=20.48p rnet=-8.26 gp=0.136n in_white=15.3p in_flicker=334p
-    + vn_white=40.0n vn_flicker=1.38u
+    .model cap1n ganocap k_eff=49.98 c1=20.48p rnet=6.69 gp=0.140n in_white=14.9p in_flicker=298p
+    + vn_white=39.9n vn_flicker=1.38u
     ncap plate 0 cap1n
     .control
     pre_osdi build/model/ganocap.osdi
@@ -158,16 +173,15 @@ The `model` bench fits every parameter anew at each corner from block runs and w
 by a source, fitted from 10 Hz to 100 kHz. The noise voltage comes from the plate with c held
 and no plate current, where all that is left is X1's series noise, fitted from 10 Hz to
 200 kHz. The figures below come from
-`signoff sim signoff/ganocap.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0` on the
-working tree of 2026-12-25 (commit 3b332be with the noise voltage added). Every parameter that
-the sign-off run of 53afc89 also fitted came out the same to the digits shown.
+`signoff sim signoff/ganocap.toml model --corner tt,ss_cold,ss_hot,ff_hot` on the design of
+commit 6e1f900, with the core, U1 and the bias block extracted.
 
 | corner | k_eff | c1 (pF) | rnet (Ohm) | gp (nS) | in_white (pA/rtHz) | in_flicker at 1 Hz (pA/rtHz) | vn_white (nV/rtHz) | vn_flicker at 1 Hz (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 49.98 | 20.48 | -8.26 | 0.136 | 15.3 | 334 | 40.0 | 1383 |
-| ss_cold | 49.99 | 22.82 | 6.50 | 0.097 | 13.0 | 285 | 34.6 | 1355 |
-| ss_hot | 49.97 | 22.84 | -11.28 | 0.148 | 15.6 | 310 | 46.3 | 1460 |
-| ff_hot | 49.96 | 18.25 | -2.55 | 0.170 | 17.4 | 383 | 44.6 | 1411 |
+| tt | 49.98 | 20.48 | 6.69 | 0.140 | 14.9 | 298 | 39.9 | 1380 |
+| ss_cold | 49.99 | 22.83 | 9.07 | 0.101 | 12.9 | 261 | 34.1 | 1323 |
+| ss_hot | 49.97 | 22.85 | 9.55 | 0.156 | 15.2 | 277 | 45.9 | 1442 |
+| ff_hot | 49.96 | 18.25 | -8.55 | 0.201 | 16.8 | 335 | 44.9 | 1429 |
 
 The model's c1 is the capacitance measured on c, not the kit's C1, so k_eff c1 is the
 capacitance that the plate shows. The same bench then runs the 20 kOhm, 2 pF filter with the
@@ -176,20 +190,21 @@ The model_noise row holds the model to the transistors within 5%.
 
 | corner | transistors (uV) | model (uV) | error |
 |---|---|---|---|
-| tt | 41.28 | 41.44 | +0.37% |
-| ss_cold | 35.29 | 35.37 | +0.23% |
-| ss_hot | 43.67 | 43.82 | +0.34% |
-| ff_hot | 46.40 | 46.60 | +0.42% |
+| tt | 39.75 | 39.92 | +0.42% |
+| ss_cold | 34.40 | 34.49 | +0.26% |
+| ss_hot | 42.16 | 42.30 | +0.33% |
+| ff_hot | 44.46 | 44.67 | +0.46% |
 
-With vn_white and vn_flicker at 0 the same filter deck reads 37.56 uV at tt, 9% low, so a
-simulation with the noise current alone passes the 40 uV noise limit that the transistors miss.
-The noise voltage adds about 17.5 uV at tt. Within the band the model's density lies within
-8.1% of the transistors' at every corner and frequency (worst at 10 Hz, where it reads high),
-and the errors largely cancel in the integral.
+Before the noise voltage was added, the same filter deck read 37.56 uV at tt against 41.28 uV
+from the transistors (commit 3b332be, before the margin change), 9% low, so a simulation with
+the noise current alone passed the 40 uV noise limit that the transistors then missed.
+The noise voltage adds about 17.5 uV at tt. Within the band the model's density lay within
+8.1% of the transistors' at every corner and frequency in that run (worst at 10 Hz, where it
+reads high), and the errors largely cancel in the integral.
 
-The part stops being a capacitor near 230 kHz, where the transistors' plate impedance turns
-inductive (between 229 kHz at ss_hot and 287 kHz at ss_cold in the sign-off run of commit
-53afc89). A capacitor with a series resistor cannot show that, so the model stays capacitive
+The part stops being a capacitor near 210 kHz, where the transistors' plate impedance turns
+inductive (between 212 kHz at ss_hot and 265 kHz at ss_cold in the `ac` runs of commit
+6e1f900). A capacitor with a series resistor cannot show that, so the model stays capacitive
 above it (model plot). Above that frequency only the 2 pF on the plate holds
 charge, so ganocap must sit behind a buffer and is no decoupling capacitor for a switched load.
 The model's plate noise also reads low above 200 kHz, where X1's series noise rises (29 to 38%
@@ -216,12 +231,9 @@ reasons.
 
 | row | best figure | limit |
 |---|---|---|
-| output noise, 10 Hz to 200 kHz | 41.28 uV at tt, after three recorded attempts | at most 40 uV |
-| spot noise at 1 kHz (stretch) | 379 nV/rtHz | at most 150 nV/rtHz |
-| impedance phase, 2 to 200 kHz (stretch) | -99.28 deg at ss_hot and 1.5 V | -96 to -84 deg |
-| Z2 output noise (block budget) | 0.27 to 0.37 pA/rtHz at 1 kHz | at most 0.2 pA/rtHz |
-| Z2 offset (block budget) | sigma 4.2 nA | at most 2 nA |
-| X2 output resistance at 200 kHz (block budget) | 12.7 kOhm at ss_hot | at most 10 kOhm |
+| spot noise at 1 kHz (stretch) | 356.8 nV/rtHz at tt | at most 150 nV/rtHz |
+| Z2 output noise (block budget) | 0.25 to 0.33 pA/rtHz at 1 kHz | at most 0.2 pA/rtHz |
+| Z2 offset (block budget) | sigma 2.7 nA at tt | at most 2 nA |
 
-The CFOAs and the bias block are schematics, so the layout of the whole multiplier and its
-area are still to come.
+U2 and the top are not drawn yet, so the layout of the whole multiplier and its area are
+still to come.
