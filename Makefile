@@ -2,7 +2,7 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise dc step power psrr stab startup recover bias buffer buffer_loop mirror mirror_z1 model
 SCHEMATIC_BENCHES := range noise
 CORNER ?= tt

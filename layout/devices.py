@@ -64,22 +64,6 @@ def via1(x, y):
         rect("via1", x - 0.075, y + dy - 0.075, x + 0.075, y + dy + 0.075)
 
 
-def via2(x, y):
-    """Two via2 cuts stacked in y, with met2 and met3 landings."""
-    rect("met2", x - 0.14, y - 0.39, x + 0.14, y + 0.39)
-    rect("met3", x - 0.165, y - 0.365, x + 0.165, y + 0.365)
-    for dy in (-0.2, 0.2):
-        rect("via2", x - 0.1, y + dy - 0.1, x + 0.1, y + dy + 0.1)
-
-
-def via3(x, y):
-    """Two via3 cuts stacked in y, with met3 and met4 landings."""
-    rect("met3", x - 0.165, y - 0.365, x + 0.165, y + 0.365)
-    rect("met4", x - 0.165, y - 0.365, x + 0.165, y + 0.365)
-    for dy in (-0.2, 0.2):
-        rect("via3", x - 0.1, y + dy - 0.1, x + 0.1, y + dy + 0.1)
-
-
 def via(level, x, y):
     """One cut from metal level to level + 1, with both landings."""
     if level == 1:

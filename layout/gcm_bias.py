@@ -179,55 +179,48 @@ rect("met1", ibias_head.left, ibias_rail.bottom, CAS_X, ibias_rail.top)
 riser(ng_head.center().x, ng_head.center().y, NG_Y, "ng")
 
 # injector and clamp devices, NMOS on the tie row and PMOS in an n-well on a vdd tie
-x = cas_end + GAP
-for name, fingers, nets, gate in CLAMP_N:
-    w, l = width(name, fingers)
-    bridge("nsdm", x - GAP, x, DEV_Y, min(w, last_w))
-    last_w = w
-    [(_, bar, gx)], columns, _ = fet("n", x, DEV_Y, w, l, [gate] * fingers)
-    gy = bar.center().y
-    for net, column in zip(nets, columns):
-        if net == "vss":
-            rect("met1", column.left, TIER_TAP_Y, column.right, DEV_Y)
+
+def clamp_row(kind, row, x, last_w):
+    """The devices of row side by side from x; returns the right end of the last diffusion.
+
+    last_w is the width of a device of the same implant just left of x, or None.
+    """
+    implant, rail, rail_y = ("nsdm", "vss", TIER_TAP_Y) if kind == "n" else ("psdm", "vdd", DEV_Y - 0.3)
+    gap = GAP
+    for name, fingers, nets, gate in row:
+        w, l = width(name, fingers)
+        if last_w:
+            bridge(implant, x - gap, x, DEV_Y, min(w, last_w))
+        last_w = w
+        [(_, bar, gx)], columns, _ = fet(kind, x, DEV_Y, w, l, [gate] * fingers)
+        for net, column in zip(nets, columns):
+            if net == rail:
+                rect("met1", column.left, rail_y, column.right, DEV_Y)
+                continue
+            cx, cy = column.center().x, DEV_Y + w / 2
+            if w < 0.7:
+                # A narrow column has no room for the via between the tie and the gate bar, so the
+                # contact moves out beside the diffusion.
+                rect("met1", column.left, DEV_Y, cx + 0.73, DEV_Y + w)
+                cx, cy = cx + 0.6, DEV_Y + 0.25
+            riser(cx, cy, LOCAL_Y + LOCAL[net] * PITCH, net)
+            join(net, cx)
+        if gate == "ng":
+            riser(gx, bar.center().y, NG_Y, gate)
         else:
-            riser(column.center().x, DEV_Y + w / 2, LOCAL_Y + LOCAL[net] * PITCH, net)
-            join(net, column.center().x)
-    if gate == "ng":
-        riser(gx, gy, NG_Y, gate)
-    else:
-        riser(gx, gy, LOCAL_Y + LOCAL[gate] * PITCH, gate)
-        join(gate, gx)
-    x += length(name, fingers) + GAP
-n_end = x - GAP
+            riser(gx, bar.center().y, LOCAL_Y + LOCAL[gate] * PITCH, gate)
+            join(gate, gx)
+        gap = GAP if w >= 0.7 else 1.0
+        x += length(name, fingers) + gap
+    return x - gap
+
+
+n_end = clamp_row("n", CLAMP_N, cas_end + GAP, last_w)
 tap_row("p", CAS_X - 0.3, n_end + 0.3, TIER_TAP_Y)
 
 well_x = n_end + WELL_GAP
-x = well_x + 0.33
-last_w = None
-for name, fingers, nets, gate in CLAMP_P:
-    w, l = width(name, fingers)
-    if last_w:
-        bridge("psdm", x - gap, x, DEV_Y, min(w, last_w))
-    last_w = w
-    [(_, bar, gx)], columns, _ = fet("p", x, DEV_Y, w, l, [gate] * fingers)
-    gy = bar.center().y
-    for net, column in zip(nets, columns):
-        if net == "vdd":
-            rect("met1", column.left, DEV_Y - 0.3, column.right, DEV_Y)
-            continue
-        cx, cy = column.center().x, DEV_Y + w / 2
-        if w < 0.7:
-            # A narrow column has no room for the via between the tie and the gate bar, so the
-            # contact moves out beside the diffusion.
-            rect("met1", column.left, DEV_Y, cx + 0.73, DEV_Y + w)
-            cx, cy = cx + 0.6, DEV_Y + 0.25
-        riser(cx, cy, LOCAL_Y + LOCAL[net] * PITCH, net)
-        join(net, cx)
-    riser(gx, gy, LOCAL_Y + LOCAL[gate] * PITCH, gate)
-    join(gate, gx)
-    gap = GAP if w >= 0.7 else 1.0
-    x += length(name, fingers) + gap
-tie_end = x - gap + 1.2
+p_end = clamp_row("p", CLAMP_P, well_x + 0.33, None)
+tie_end = p_end + 1.2
 vdd_y = DEV_Y - 0.27 - 0.205
 tap_row("n", well_x + 0.33, tie_end, vdd_y)
 label("met1", "vdd", well_x + 0.6, vdd_y)

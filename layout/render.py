@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Render build/gds/CELL.gds to doc/CELL_layout.png with the kit's layer colours."""
+"""Render build/gds/CELL.gds to doc/CELL_layout.png for each CELL given, with the kit's layer colours."""
 
 import os
 import sys
@@ -10,7 +10,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parents[1]
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
-for cell in sys.argv[1:] or ["gcm_core"]:
+for cell in sys.argv[1:]:
     gds = ROOT / f"build/gds/{cell}.gds"
     png = ROOT / f"doc/{cell}_layout.png"
     view = lay.LayoutView()

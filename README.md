@@ -182,6 +182,6 @@ from the run folders of a sign-off run (matplotlib 3.11.2, which the target inst
 | meas/ | measurement code that the benches run after ngspice (phase, noise, step, loop margin), and the model fit |
 | model/ | the Verilog-A model of the plate |
 | tests/ | pytest tests of the measurement code, with generated inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the configurations (ganocap; gcm_core, cfoa_node and gcm_bias for the drawn blocks alone; ganocap_crossing for the one corner crossing kept as a row; ganocap_schematic for the rows that read inside a device), the locked limits of the specification and the pending list |
+| signoff/ | the configurations (ganocap; gcm_core, cfoa_node and gcm_bias for the drawn blocks alone; ganocap_crossing for the one corner crossing kept as a row; ganocap_schematic for the rows that read inside a device; blocks.corners.toml, the three corners that the drawn blocks' configurations include), the locked limits of the specification and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
 | doc/ | the datasheet and its plots (with their generator), the design review table, the record of design failures and the crossings |
