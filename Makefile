@@ -69,8 +69,9 @@ build/model/ganocap.osdi: model/ganocap.va
 
 .PHONY: gds layout-png
 
-# every drawn block, and the core's picture
-LAYOUTS := $(filter-out layout/devices.py layout/render.py,$(wildcard layout/*.py))
+# every drawn block, then the top that places them, and their pictures
+LEAVES := $(filter-out layout/devices.py layout/render.py layout/ganocap.py,$(wildcard layout/*.py))
+LAYOUTS := $(LEAVES) layout/ganocap.py
 gds:
 	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 

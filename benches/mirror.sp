@@ -1,4 +1,5 @@
-Z2 mirror bench: copy accuracy, delay, noise and headroom
+Z2 mirror bench: copy accuracy, delay and noise
+* The Z2 devices' headroom is read on the schematic by the range bench.
 * supply and bias
 vdd vdd 0 {vdd}
 iibx ibx 0 1u
@@ -24,22 +25,6 @@ xcore y y y y y w2 vdd 0 gcm_core
 op
 let z2_offset_na = -i(vz)*1e9
 echo "z2_offset_na = $&z2_offset_na"
-
-* headroom at both ends of the swing
-set headroom = 10
-foreach vtest 1.0 1.8
-  alter vz dc = $vtest
-  op
-  let mp = abs(@m.xdut.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - @m.xdut.xz.xmp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  let mkp = abs(@m.xdut.xz.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - @m.xdut.xz.xmkp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  let mn = @m.xdut.xz.xmn.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xz.xmn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  let mkn = @m.xdut.xz.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xz.xmkn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  print mp mkp mn mkn
-  let least = min(min($headroom, mp), min(min(mkp, mn), mkn))
-  set headroom = $&least
-end
-let headroom_mv = $headroom*1e3
-echo "headroom_mv = $&headroom_mv"
 
 * output resistance around the reference
 let vlow = v(zref) - 0.05

@@ -27,9 +27,9 @@ end
 
 * output pair quiescent currents at the reference midpoint
 op
-let iq_x1_ua = @r.xdut.xopen.xu1.xin.xrp.rbody[i]*1e6
-let iq_x2_ua = @r.xdut.xopen.xu2.xin.xrp.rbody[i]*1e6
-let iq_w2_ua = @r.xdut.xopen.xu2.xout.xbuffer.xrp.rbody[i]*1e6
+let iq_x1_ua = @r.xdut.xopen.xu1.xrp.rbody[i]*1e6
+let iq_x2_ua = @r.xdut.xopen.xu2.xrp.xr1.rbody[i]*1e6
+let iq_w2_ua = @r.xdut.xopen.xu2.xout.xrp.rbody[i]*1e6
 echo "iq_x1_ua = $&iq_x1_ua"
 echo "iq_x2_ua = $&iq_x2_ua"
 echo "iq_w2_ua = $&iq_w2_ua"

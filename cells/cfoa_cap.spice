@@ -4,6 +4,31 @@
 .include cfoa_output.spice
 .include gcm_miller.spice
 
+* 1 MOhm of degeneration (0.93 MOhm at tt) as twenty straight 50 um units in series, as drawn.
+* A 1 mm strip cannot be drawn straight in the block, and lvs compares the units one by one.
+.subckt cfoa_deg a b vss
+xr1 a r1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr10 r9 r10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr11 r10 r11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr12 r11 r12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr13 r12 r13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr14 r13 r14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr15 r14 r15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr16 r15 r16 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr17 r16 r17 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr18 r17 r18 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr19 r18 r19 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xr20 r19 b vss sky130_fd_pr__res_high_po w=0.35 l=50
+.ends cfoa_deg
+
 .subckt cfoa_cap vdd vss y x fbx z w fbw ibx ibm ibw
 
 * X2 drives R2
@@ -19,49 +44,26 @@
 * is at most 1.15 V here (ff_hot), low enough for L=3. Keep the gp and gn wires short,
 * because 20 fF more on each took 2.8 to 4.0 degrees off X2's margin.
 * The Miller caps keep the size of their twins in gcm_core.
-xin vdd vss y x fbx gp gn vcp vcn ibx cfoa_input wp=4 lp=4 wn=3 lnn=6 lrp=1000 lrn=1000
+xin vdd vss y x fbx gp gn vcp vcn ibx sp sn kp kn cfoa_input wp=4 lp=4 wn=3 lnn=6
 + wkp=4 lkp=2 wkn=8 lkn=1 iq=0.35 itail=2 kab=5 lab=3 wc={wc_x2} wi=40 li=8 lsink=20
 + ltop=4 kstack=2
+xrp vdd sp vss cfoa_deg
+xrn sn vss vss cfoa_deg
+* each class-AB stack is half the output device over twice its degeneration
+xrsp1 vdd rp1 vss cfoa_deg
+xrsp2 rp1 kp vss cfoa_deg
+xrsn2 kn rn1 vss cfoa_deg
+xrsn1 rn1 vss vss cfoa_deg
 
 * Z2 charges C1 with 1/K of the plate current
 * same devices and degeneration as the X2 pair
-xz vdd vss gp gn vcp vcn z ibm cfoa_mirror wp=4 lp=4 wn=3 lnn=6 lrp=1000 lrn=1000
+xz vdd vss gp gn vcp vcn z ibm zsp zsn cfoa_mirror wp=4 lp=4 wn=3 lnn=6
 + wkp=4 lkp=2 wkn=8 lkn=1
+xrzp vdd zsp vss cfoa_deg
+xrzn zsn vss vss cfoa_deg
 
 * W2 drives R1
 * Its wide cascodes run from Z2's gates. W carries no copy, so only headroom matters there.
 xout vdd vss z w fbw vcp vcn ibw cfoa_output
 
-* estimated wire load, stage nodes reached by their flattened names
-cw1 y vss 3f
-cw2 x vss 5f
-cw3 fbx vss 3f
-cw4 gp vss 6f
-cw5 gn vss 6f
-cw6 ibx vss 3f
-cw7 vcp vss 6f
-cw8 vcn vss 6f
-cw9 z vss 4f
-cw10 ibm vss 3f
-cw11 xin.pcas vss 2f
-cw12 xin.ncas vss 2f
-cw13 xin.nb vss 2f
-cw14 xin.tail vss 3f
-cw15 xin.f1 vss 2f
-cw16 xin.f2 vss 2f
-cw17 xin.d1 vss 2f
-cw18 xin.pl vss 2f
-cw19 xin.pt vss 2f
-cw20 xin.pab vss 2f
-cw21 xin.nab vss 2f
-cw22 xin.sp vss 2f
-cw23 xin.sn vss 2f
-cw24 xin.dp vss 2f
-cw25 xin.dn vss 2f
-cw26 xz.sp vss 2f
-cw27 xz.sn vss 2f
-cw28 xz.dp vss 2f
-cw29 xz.dn vss 2f
-cw30 xz.pb vss 2f
-cw31 xz.nb vss 2f
 .ends cfoa_cap

@@ -1,6 +1,9 @@
 * class-AB unity-gain buffer, y to x
-.subckt cfoa_input vdd vss y x fb gp gn vcp vcn ib
-+ wp=40 lp=1 wn=20 lnn=1 lrp=10 lrn=10 wkp=40 lkp=1 wkn=40 lkn=1
+* The output pair's degeneration and the two class-AB stacks' resistors are drawn by the block
+* that holds the buffer (sp, sn, kp, kn to the rails): they run from 10 um in X1 to 2 mm in X2,
+* and each block draws them in straight units of its own length.
+.subckt cfoa_input vdd vss y x fb gp gn vcp vcn ib sp sn kp kn
++ wp=40 lp=1 wn=20 lnn=1 wkp=40 lkp=1 wkn=40 lkn=1
 + iq=2 itail=2 kab=1 lab=4 wi=20 li=4 wc=16 lcas=500 lsink=8 ltop=8 kstack=4
 
 * bias from the 1 uA sink on ib
@@ -58,33 +61,22 @@ xmp6 gp pcas pt vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad={8*0.29} as={8*0.29}
 xmcp gn pab gp vdd sky130_fd_pr__pfet_g5v0d10v5 w={4*kab} l={lab} ad={4*kab*0.29} as={4*kab*0.29} pd={2*(4*kab+0.29)} ps={2*(4*kab+0.29)}
 xmcn gp nab gn vss sky130_fd_pr__nfet_g5v0d10v5 w={4*kab} l={lab} ad={4*kab*0.29} as={4*kab*0.29} pd={2*(4*kab+0.29)} ps={2*(4*kab+0.29)}
 
-* pmos stack, 1/kstack of the output device
-* Four units in series rather than one long resistor, so the heads scale too.
-xrsp1 vdd rp1 vss sky130_fd_pr__res_high_po w=0.35 l={lrp*kstack/4}
-xrsp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l={lrp*kstack/4}
-xrsp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l={lrp*kstack/4}
-xrsp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.35 l={lrp*kstack/4}
-xmpd1 pk pk rp4 vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp/kstack} l={lp} ad={wp/kstack*0.29} as={wp/kstack*0.29} pd={2*(wp/kstack+0.29)} ps={2*(wp/kstack+0.29)}
+* pmos stack, 1/kstack of the output device, over kstack times the degeneration from kp
+xmpd1 pk pk kp vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp/kstack} l={lp} ad={wp/kstack*0.29} as={wp/kstack*0.29} pd={2*(wp/kstack+0.29)} ps={2*(wp/kstack+0.29)}
 xmpd2 pab pab pk vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l={lab} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
 xmns pab nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w={2*iq} l={lsink} ad={2*iq*0.29} as={2*iq*0.29} pd={2*(2*iq+0.29)} ps={2*(2*iq+0.29)}
 
-* nmos stack, 1/kstack of the output device
+* nmos stack, 1/kstack of the output device, over kstack times the degeneration from kn
 xmps nab ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*iq} l=8 ad={2*iq*0.29} as={2*iq*0.29} pd={2*(2*iq+0.29)} ps={2*(2*iq+0.29)}
 xmnd2 nab nab nk vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l={lab} ad={4*0.29} as={4*0.29} pd={2*4.29} ps={2*4.29}
-xmnd1 nk nk rn4 vss sky130_fd_pr__nfet_g5v0d10v5 w={wn/kstack} l={lnn} ad={wn/kstack*0.29} as={wn/kstack*0.29} pd={2*(wn/kstack+0.29)} ps={2*(wn/kstack+0.29)}
-xrsn4 rn4 rn3 vss sky130_fd_pr__res_high_po w=0.35 l={lrn*kstack/4}
-xrsn3 rn3 rn2 vss sky130_fd_pr__res_high_po w=0.35 l={lrn*kstack/4}
-xrsn2 rn2 rn1 vss sky130_fd_pr__res_high_po w=0.35 l={lrn*kstack/4}
-xrsn1 rn1 vss vss sky130_fd_pr__res_high_po w=0.35 l={lrn*kstack/4}
+xmnd1 nk nk kn vss sky130_fd_pr__nfet_g5v0d10v5 w={wn/kstack} l={lnn} ad={wn/kstack*0.29} as={wn/kstack*0.29} pd={2*(wn/kstack+0.29)} ps={2*(wn/kstack+0.29)}
 
 * output pair and cascodes
 * The cascodes take the Z mirror's gate voltages and its sizes, so the output pair sees the
 * same Vds as its copies there. Driving x directly puts about 2 V on the PMOS at ff_hot, and
 * its impact ionization and output conductance are then not copied.
-xrp vdd sp vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
 xmp dp gp sp vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmkp x vcp dp vdd sky130_fd_pr__pfet_g5v0d10v5 w={wkp} l={lkp} ad={wkp*0.29} as={wkp*0.29} pd={2*(wkp+0.29)} ps={2*(wkp+0.29)}
-xrn sn vss vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
 xmn dn gn sn vss sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={lnn} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmkn x vcn dn vss sky130_fd_pr__nfet_g5v0d10v5 w={wkn} l={lkn} ad={wkn*0.29} as={wkn*0.29} pd={2*(wkn+0.29)} ps={2*(wkn+0.29)}
 

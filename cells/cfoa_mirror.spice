@@ -1,17 +1,16 @@
 * cfoa_mirror: cascoded 1:1 copy of the CFOA output pair into z
 
-.subckt cfoa_mirror vdd vss gp gn vcp vcn z ib
-+ wp=4 lp=2 wn=4 lnn=2 lrp=1000 lrn=1000 wkp=4 lkp=2 wkn=8 lkn=1 lbp=1075 lbn=520
+* The copy's degeneration (sp, sn to the rails) is drawn by the block, as the output pair's is.
+.subckt cfoa_mirror vdd vss gp gn vcp vcn z ib sp sn
++ wp=4 lp=2 wn=4 lnn=2 wkp=4 lkp=2 wkn=8 lkn=1 lbp=1075 lbn=520
 
 * pmos copy and cascode
-xrp vdd sp vss sky130_fd_pr__res_high_po w=0.35 l={lrp}
 xmp dp gp sp vdd sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp}
 + ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xmkp z vcp dp vdd sky130_fd_pr__pfet_g5v0d10v5 w={wkp} l={lkp}
 + ad={wkp*0.29} as={wkp*0.29} pd={2*(wkp+0.29)} ps={2*(wkp+0.29)}
 
 * nmos copy and cascode
-xrn sn vss vss sky130_fd_pr__res_high_po w=0.35 l={lrn}
 xmn dn gn sn vss sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={lnn}
 + ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xmkn z vcn dn vss sky130_fd_pr__nfet_g5v0d10v5 w={wkn} l={lkn}

@@ -10,12 +10,28 @@
 * W=80 L=2 input pair: X1's voltage noise reaches the plate above the 8 kHz filter corner.
 * wc=26 holds the X1 loop margin at that gm. Wider X1 stages ended in a start-up limit cycle
 * at ss_cold, so every change here must rerun that case.
-xin vdd vss y x fbx gp gn vcp vcn ibx cfoa_input wp=40 lp=2 wn=20 lnn=2 lrp=10 lrn=10
+xin vdd vss y x fbx gp gn vcp vcn ibx sp sn kp kn cfoa_input wp=40 lp=2 wn=20 lnn=2
 + wkp=40 lkp=1 wkn=40 lkn=1 iq=2 itail=4 kab=1 wc=26 wi=80 li=2 lsink=20 ltop=8
+
+* 10 um of degeneration on each side of the output pair, one straight unit each
+xrp vdd sp vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrn sn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+* the class-AB stacks are 1/4 of the output pair over four such units
+xrsp1 vdd rp1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrsp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrsp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrsp4 rp3 kp vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrsn4 kn rn3 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrsn3 rn3 rn2 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrsn2 rn2 rn1 vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrsn1 rn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * Z1 pulls the whole plate current out of q
 * The copy shares the output pair's sizes, and makes the X stage's cascode gates.
-xz vdd vss gp gn vcp vcn z ibm cfoa_mirror wp=40 lp=2 wn=20 lnn=2 lrp=10 lrn=10
+xz vdd vss gp gn vcp vcn z ibm zsp zsn cfoa_mirror wp=40 lp=2 wn=20 lnn=2
 + wkp=40 lkp=1 wkn=40 lkn=1
+* the copy's degeneration, the same units as the pair's
+xrzp vdd zsp vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrzn zsn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 .ends cfoa_node

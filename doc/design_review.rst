@@ -6,8 +6,10 @@ second reading of the plan and the specification added two start-up cases (11 an
 The first cut was then reviewed from its netlists and waveforms (13 to 17), and the change
 that draws the passive core by reading (18 to 20). Cases 21 and 22 are large-signal faults
 found while closing the corners. Cases 23 and 24 come from a reading of the model and
-the datasheet, and 25 to 27 from the plan to draw U1, U2 and the bias block. Every fault below was folded into the design. The last
-column names the bench or test that now covers the case, or says plainly that none does yet.
+the datasheet, and 25 to 27 from the plan to draw U1, U2 and the bias block. Cases 28 to 30
+were found while drawing U2 and the top. Every fault below was folded into the design except
+30, whose row stays open in the pending list. The last column names the bench or test that
+now covers the case, or says plainly that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +252,28 @@ column names the bench or test that now covers the case, or says plainly that no
        extracted run falls back to whole blocks.
      - ``range`` (row headroom at ss_cold) and ``noise`` (noise_c_on_plate, breakdown by
        stage) in signoff/ganocap_schematic.toml
+   * - 28
+     - X2's and Z2's degeneration (1 MOhm) and X2's class-AB stacks (2 MOhm) were single
+       strips of 1 to 2 mm inside cfoa_input and cfoa_mirror, which X1 and Z1 share at 10 um.
+       Such a strip cannot be drawn straight, and a subcircuit cannot vary its number of units.
+     - serious
+     - The degeneration and stack resistors leave the stages (ports sp, sn, kp, kn) and sit in
+       the block that holds them: U2 draws twenty 50 um units a MOhm, U1 and W2 one unit each.
+       U1's layout is unchanged.
+     - lvs of cfoa_cap and cfoa_node; ``buffer``, ``mirror`` and ``stab`` on the extractions
+   * - 29
+     - U2's drawn gp and gn carry 29.5 and 39.9 fF against the 6 fF estimates, most of it in
+       the devices' own gate rows, and X2's margin falls to 44.4 degrees at ss_cold and 45.0
+       at ff_hot, below the locked 45.
+     - serious
+     - X2's Miller caps and their twins go from 26 to 29 um (one parameter, wc_x2). The least
+       margin of 30 samples at ss_cold is 46.16 degrees on the whole extraction.
+     - ``stab`` (rows stability and stability_mismatch) on the extraction of ganocap_open
+   * - 30
+     - The drawn whole takes 83,800 um2 against the 45,000 um2 footprint budget. The leaves
+       alone add up to 58,300 um2 once C1 sits over U2's resistor array, and the 256 um bias
+       row and the 313 um U2 leave about 30% of the box empty.
+     - moderate
+     - Not fixed. The budget needs U2's device rows and the bias row drawn more compactly and
+       the core turned so that its twins stand over resistors as well.
+     - the area goal of signoff/ganocap_top.toml, open in signoff/pending

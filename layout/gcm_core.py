@@ -44,7 +44,6 @@ rect("met4", c1_bus.right, c1_bus.bottom, f2_bus.left, c1_bus.top)
 rect("met4", f2.left + 0.3, pt_bus.bottom, f2.left + 0.7, f2.bottom + 0.3)
 
 label("met4", "c", c1_bus.center().x, c1_bus.center().y)
-label("met3", "vss", c1.left - MARGIN / 2, c1.center().y)
 label("met3", "vdd", pt.left - MARGIN / 2, pt.center().y)
 
 
@@ -73,6 +72,7 @@ implants(xs[0] - UNIT_W / 2, body - POLY_END, xs[-1] + UNIT_W / 2, body + UNIT_L
 
 right_tap = xs[-1] + UNIT_W / 2 + TAP_GAP + 0.205
 ptap(left_tap, MARGIN, c1.top)
+label("met1", "vss", left_tap, c1.top - 8.0)
 ptap(right_tap, MARGIN, body + UNIT_L + POLY_END)
 rect("met1", left_tap, MARGIN, right_tap, MARGIN + 0.5)
 

@@ -34,6 +34,8 @@ def ac(folder):
 
 
 # noise groups, by instance path; the first match wins
+# The output pair's and the copy's degeneration and the stacks' resistors sit in the block,
+# beside the stage they serve.
 # A drawn block comes back from extraction with numbered devices and no stages, so its
 # devices fall through to the block's own group (u1, u2); only groups that hold a
 # generator are printed.
@@ -41,10 +43,18 @@ NOISE_GROUPS = [
     ("rs", "xrs."),
     ("bias", "xdut.xopen.xbias."),
     ("x1", "xdut.xopen.xu1.xin."),
+    ("x1", "xdut.xopen.xu1.xrp."),
+    ("x1", "xdut.xopen.xu1.xrn."),
+    ("x1", "xdut.xopen.xu1.xrs"),
     ("z1", "xdut.xopen.xu1.xz."),
+    ("z1", "xdut.xopen.xu1.xrz"),
     ("u1", "xdut.xopen.xu1."),
     ("x2", "xdut.xopen.xu2.xin."),
+    ("x2", "xdut.xopen.xu2.xrp."),
+    ("x2", "xdut.xopen.xu2.xrn."),
+    ("x2", "xdut.xopen.xu2.xrs"),
     ("z2", "xdut.xopen.xu2.xz."),
+    ("z2", "xdut.xopen.xu2.xrz"),
     ("w2", "xdut.xopen.xu2.xout."),
     ("u2", "xdut.xopen.xu2."),
     ("core", "xdut.xopen.xcore."),

@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+"""Layout of cfoa_cap (U2), X2 with its Z2 copy and W2: writes build/gds/cfoa_cap.gds."""
+
+import klayout.db as db
+
+import devices
+from cfoa_node import (CELLS, LEFT, MIM_MARGIN, ROOT, STRIP_GAP, WELL_GAP, apart, channel, clear, connect, device,
+                       flatten, input_pair, interleave, measure, place, read_deck, risers, row, spans_of)
+from devices import POLY_END, implants, label, mim, rect, resistor, start, thick_oxide, via, via1, write
+
+OUT = ROOT / "build/gds/cfoa_cap.gds"
+table = flatten(read_deck(CELLS / "cfoa_cap.spice", {}), "cfoa_cap")
+X, Z, W = "xin.", "xz.", "xout.xbuffer."
+
+
+def strips(*names):
+    """The strips of each device in turn; a (name, finger) pair narrows that device's fingers."""
+    found = []
+    for name in names:
+        name, finger = name if isinstance(name, tuple) else (name, 24.0)
+        found += device(table, name, finger=finger)
+    return found
+
+
+def matched(pairs, *above):
+    """ABBA stacks of matched devices, each unit with its cascode's unit beyond it, then the given strips."""
+    columns = [interleave(table, first, second) for first, second in pairs]
+    return [sum(units, []) + more for units, more in zip(zip(*columns), above)]
+
+
+# xmcp's drain takes its outer columns and gp the one inner column, as in xmcn: gp loads
+# X2's loop most, and the extra column on gn costs less margin there.
+model, (drain, gate, source, body), w, l = table[X + "xmcp"]
+table[X + "xmcp"] = (model, [source, gate, drain, body], w, l)
+
+# Each row is a list of stacks, each stack a list of strips from the channel outwards. The PMOS
+# stand in five wells, the input pairs' between three on vdd; the Miller MIMs go over the
+# input pairs and the bias stacks, and the strips on gp and gn stay in the outer wells, X2's
+# next to the channel.
+PMOS = [("vdd", [strips((W + "xmp", 8.0), (W + "xmkp", 10.0), W + "xmcp", W + "xmp6"),
+                 strips(W + "xmp5", W + "xmpd1", W + "xmpd2")]),
+        (W + "tail", [input_pair(table, W + "xmi1", W + "xmi2", rows=2)]),
+        ("vdd", [strips((W + "xmt", 32.0), W + "xmps"),
+                 strips(W + "xmp3", W + "xmp4", W + "xmpb1", W + "xmpb2", W + "xmpnc")]),
+        (X + "tail", [input_pair(table, X + "xmi1", X + "xmi2", rows=2)]),
+        ("vdd", [strips((X + "xmcp", 10.0), X + "xmp5"), strips(X + "xmp6", X + "xmp3")]
+         + matched([(X + "xmp", Z + "xmp"), (X + "xmkp", Z + "xmkp")], strips(X + "xmp4"), [], [], [])
+         + [strips(X + "xmpd2", X + "xmpd1"),
+            strips(X + "xmps", X + "xmt", X + "xmpb2", X + "xmpb1", X + "xmpnc"),
+            strips(Z + "xmbi", Z + "xmbp", Z + "xmbm")])]
+NMOS_W2 = [strips((W + "xmn", 10.0), W + "xmkn"),
+           strips(W + "xmn4", W + "xmcn", W + "xmnd2", W + "xmnd1"),
+           strips(X + "xmnb", W + "xmnb", W + "xmns", W + "xmn3"),
+           strips(W + "xmn1", X + "xmnpc"),
+           strips(W + "xmn2", W + "xmnpc"),
+           strips(X + "xmn1", X + "xmn2")]
+NMOS_X2 = ([strips(X + "xmns", X + "xmn3"), strips((X + "xmcn", 10.0), Z + "xmbn"), strips(X + "xmn4", Z + "xmbs")]
+           + matched([(X + "xmn", Z + "xmn"), (X + "xmkn", Z + "xmkn")], [], [], [], [])
+           + [strips(X + "xmnd2", X + "xmnd1")])
+
+
+# resistor strings: units in series, named by their first unit, with the rail end last
+
+def string(first):
+    units = [first]
+    while True:
+        net = table[units[-1]][1][1]
+        following = [name for name, (model, nets, *_) in table.items()
+                     if model.endswith("res_high_po") and nets[0] == net]
+        assert len(following) <= 1, net
+        if not following:
+            break
+        units += following
+    if table[units[0]][1][0] in ("vdd", "vss"):
+        units.reverse()
+    return units
+
+
+# The region under C1: two tiers of straight units whose ends all face the gap between the
+# tiers. X2's and Z2's degeneration strings are interleaved ABBA in the upper tier. Each end
+# drops on met2 to its net's met1 track, low in the lower tier, which leaves the region on the
+# left at the height of the net's channel track.
+UPPER = [("xrp.xr1", "xrzp.xr1"), ("xrn.xr1", "xrzn.xr1"), "xrsp1.xr1"]
+LOWER = ["xrsn2.xr1", "xin.xrpc1", "xin.xrnc1", "xz.xrbn1", "xz.xrbp1", "xout.xbuffer.xrpc1",
+         "xout.xbuffer.xrnc1", "xout.xrsp1", "xout.xrsn4", "xout.xrp", "xout.xrn"]
+PITCH, UNIT_W = 0.85, 0.35
+UNIT_L = 50.0
+TIER_GAP = 0.6
+
+
+def outer(units):
+    """The nets at the two ends of a string, the rail last for a single unit."""
+    if len(units) == 1:
+        return sorted(table[units[0]][1][:2], key=lambda net: net in ("vdd", "vss"))
+    first = set(table[units[0]][1][:2]) - set(table[units[1]][1][:2])
+    last = set(table[units[-1]][1][:2]) - set(table[units[-2]][1][:2])
+    return [first.pop(), last.pop()]
+
+
+def layout_tier(items):
+    """The unit in each slot (None keeps a slot free for a single unit's far end) and the strings."""
+    order, groups = [], []
+    for item in items:
+        if isinstance(item, tuple):
+            first, second = string(item[0]), string(item[1])
+            assert len(first) == len(second) and len(first) % 2 == 0
+            for n in range(0, len(first), 2):
+                order += [first[n], second[n], second[n + 1], first[n + 1]]
+            groups += [first, second]
+        else:
+            units = string(item)
+            assert len(units) % 2 == 0 or len(units) == 1
+            order += units + [None] * (len(units) == 1)
+            groups.append(units)
+    return order, groups
+
+
+def tier(items, left, body_y, near):
+    """Draws one tier and returns its ends as (net, x, y of the head), its top and its slot count.
+
+    near is the side, 0 below or 1 above, where every string's ends come out.
+    """
+    order, groups = layout_tier(items)
+    heads = {}
+    for n, name in enumerate(order):
+        if name is not None:
+            length = table[name][3]
+            base = body_y + UNIT_L - length if length < UNIT_L else body_y
+            heads[name] = (left + n * PITCH, resistor(left + n * PITCH, base, UNIT_W, length))
+    top = max(head[1].top for _, head in heads.values())
+
+    ends = []
+    for units in groups:
+        for k, (first, second) in enumerate(zip(units, units[1:])):
+            side = 1 - near if k % 2 == 0 else near
+            x1, box1 = heads[first][0], heads[first][1][side]
+            x2 = heads[second][0]
+            y = box1.center().y
+            if abs(x2 - x1) < PITCH * 1.5:
+                rect("met1", min(x1, x2) - UNIT_W / 2, y - 0.3, max(x1, x2) + UNIT_W / 2, y + 0.3)
+            else:
+                rect("met2", min(x1, x2) - 0.13, y - 0.175, max(x1, x2) + 0.13, y + 0.175)
+                via1(x1, y)
+                via1(x2, y)
+        first_net, last_net = outer(units)
+        x, box = heads[units[0]][0], heads[units[0]][1][near]
+        ends.append((first_net, x, box.center().y))
+        x, box = heads[units[-1]][0], heads[units[-1]][1][near if len(units) % 2 == 0 else 1 - near]
+        if len(units) % 2 == 0:
+            ends.append((last_net, x, box.center().y))
+        else:
+            # the far end reaches the free slot beside it on met1
+            rect("met1", x - UNIT_W / 2, box.center().y - 0.3, x + PITCH + 0.13, box.center().y + 0.3)
+            ends.append((last_net, x + PITCH, box.center().y))
+    return ends, top, len(order)
+
+
+PINS = ["vdd", "ibx", "ibm", "ibw", "vss", "y", "z", "fbx", "x", "fbw", "w"]
+
+start("cfoa_cap")
+
+
+# PMOS above the channel, drawn apart and moved up once the channel is known
+def pmos_rows():
+    """The PMOS wells left to right; returns each well's x range, the right end and the lowest edge."""
+    left, near, far, wells = LEFT, 0.0, 0.0, []
+    for net, stacks in PMOS:
+        right, well_near, well_far = row("p", stacks, left, 0.0, True, net, columns=True)
+        wells.append((left, right))
+        near, far = min(near, well_near), max(far, well_far)
+        left = right + 0.33 + WELL_GAP + 0.33
+    thick_oxide(LEFT - 0.6, near - 0.2, right + 0.6, far + 0.2)
+    return wells, right, near
+
+
+p_cell, p_risers, (wells, p_right, p_near) = apart("cfoa_cap_pmos", pmos_rows)
+
+# NMOS below the channel, diffusions hanging from a common edge at 0; X2's output stage stands
+# under its PMOS, xmcn under xmcp, and the pins right of it
+w2_right, n_near, n_far = row("n", NMOS_W2, LEFT, 0.0, False, "vss", columns=True)
+x2_cell, x2_risers, (x2_right, x2_near, x2_far) = apart("cfoa_cap_x2",
+                                                      lambda: row("n", NMOS_X2, 0.0, 0.0, False, "vss"))
+x2_left = wells[-1][0] - measure("n", NMOS_X2[0], False) - STRIP_GAP
+assert w2_right + 2.0 < x2_left, "the NMOS rows overlap"
+place(x2_cell, x2_risers, 0.0, x2_left)
+n_right = x2_left + x2_right
+n_far = min(n_far, x2_far)
+thick_oxide(LEFT - 0.8, n_far - 0.6, n_right + 0.8, n_near + 0.6)
+channel_bottom = n_near + 0.8
+
+
+# Pins stand over the right end of the PMOS, clear of the MIMs and of the NMOS risers
+n_xs = [x for _, x, *_ in risers]
+p_xs = [x for _, x, *_ in p_risers]
+pin_x, x = {}, p_right
+for net in reversed(PINS):
+    width = 2.0 if net in ("vdd", "vss") else 0.5
+    x = next(x - k * 0.05 for k in range(2000) if clear(x - k * 0.05 - width / 2, n_xs, 0.62 + width / 2))
+    pin_x[net] = (x - width / 2, width)
+    x -= width + 0.45
+pins_left = x
+
+
+# Miller MIMs: each pair side by side over an input pair and its bias stacks, the top plates
+# joined on met4 and dropped left of the pair, each bottom plate dropped on met2 clear of the PMOS risers
+def miller(names, left):
+    side = table[names[0]][2]
+    plates = [left + n * (side + 2 * MIM_MARGIN + 1.0) for n in range(len(names))]
+    drops = [next(x for x in (plate + 0.6 + k * 0.05 for k in range(400)) if clear(x, p_xs, 0.42)) for plate in plates]
+    top_x = next(x for x in (left - 0.8 - k * 0.05 for k in range(400)) if clear(x, n_xs, 0.62))
+    return names, side, plates, drops, top_x
+
+
+w2_side = table[W + "xcmp"][2]
+x2_side = table[X + "xcmp"][2]
+MILLER = [miller([W + "xcmp", W + "xcmn"], wells[1][0] - 0.33),
+          miller([X + "xcmp", X + "xcmn"], wells[3][1] + 0.33 - 2 * (x2_side + 2 * MIM_MARGIN) - 1.0)]
+assert MILLER[1][2][0] - 1.0 > MILLER[0][2][-1] + w2_side + 2 * MIM_MARGIN, "the MIM pairs overlap"
+assert MILLER[1][2][-1] + x2_side + 2 * MIM_MARGIN + 1.0 < pins_left, "a pin runs into a MIM"
+mim_risers = [(table[names[0]][1][0], top_x) for names, _, _, _, top_x in MILLER]
+mim_risers += [(table[name][1][1], drop) for names, _, _, drops, _ in MILLER for name, drop in zip(names, drops)]
+
+
+# the resistor region
+edge_x = max(p_right, n_right) + 1.0
+region_left = edge_x + 1.5
+region_bottom = n_far
+lower_ends, lower_top, lower_slots = tier(LOWER, region_left, region_bottom + POLY_END, 1)
+upper_ends, upper_top, upper_slots = tier(UPPER, region_left, lower_top + TIER_GAP + POLY_END, 0)
+region_right = region_left + (max(lower_slots, upper_slots) - 1) * PITCH
+implants(region_left - UNIT_W / 2, region_bottom, region_right + UNIT_W / 2, upper_top)
+array_nets = {net for net, *_ in lower_ends + upper_ends}
+
+
+# Channel: the gate nets of the output pairs and X2's class-AB nets take the edge rows next to
+# the devices that hold most of their risers, each kept off its neighbours by a free row, since
+# their capacitance sets X2's loop margin. The array's nets follow, low enough to carry on as
+# met1 tracks through the bodies of the lower tier. W2's source nets run the whole width to
+# their units, so the rails part them from each other and from W2's cascode bias: 28 fF from
+# sp to ncas took 2.2 degrees off W2's margin at ff_hot.
+spans = spans_of(risers + p_risers + mim_risers + [(net, x) for net, (x, _) in pin_x.items()]
+                 + [(net, edge_x) for net in array_nets])
+LOW = ["gn", "xout.gn", "xin.nab", "xin.nk"]
+HIGH = ["gp", "xout.gp", "xin.pab"]
+track_y, channel_top = channel(spans, array_nets, channel_bottom, (), first=LOW + ["xout.sn", "vss", "xout.sp", "vdd"],
+                               last=HIGH, spaced=LOW + HIGH)
+assert max(track_y[net] for net in array_nets) < region_bottom + POLY_END + UNIT_L - 0.6, \
+    "array tracks above the lower tier"
+
+reach = {}
+for net, x, y in lower_ends:
+    via1(x, y)
+    rect("met2", x - 0.13, min(y, track_y[net]), x + 0.13, max(y, track_y[net]))
+    via(1, x, track_y[net])
+    reach[net] = max(reach.get(net, x), x)
+for net, x, y in upper_ends:
+    via1(x, y)
+    drop = x + PITCH / 2
+    rect("met2", x - 0.13, y - 0.13, drop + 0.13, y + 0.13)
+    rect("met2", drop - 0.13, track_y[net], drop + 0.13, y + 0.13)
+    via(1, drop, track_y[net])
+    reach[net] = max(reach.get(net, drop), drop)
+for net, right in reach.items():
+    y = track_y[net]
+    rect("met1", edge_x - 0.13, y - 0.2, right + 0.13, y + 0.2)
+    via(1, edge_x, y)
+    via(2, edge_x, y)
+
+# the PMOS rows go in above the channel, and the MIMs over them up to the top edge
+place(p_cell, p_risers, channel_top + 0.8 - p_near)
+top_edge = max(devices.top.dbbox().top, upper_top)
+gates = [(x, y) for net, x, y, *_ in risers if net in ("gp", "gn", "xout.gp", "xout.gn")]
+for names, side, plates, drops, top_x in MILLER:
+    bottom = top_edge - side - 2 * MIM_MARGIN
+    assert not any(plates[0] - 0.5 < x < plates[-1] + side + 2.5 and y > bottom - 0.5 for x, y in gates), \
+        "a MIM over gp or gn"
+    bus_right = top_x - 0.15
+    for name, plate, drop in zip(names, plates, drops):
+        capm, bus = mim(plate + MIM_MARGIN, bottom + MIM_MARGIN, side, 3)
+        rect("met3", plate, bottom, plate + side + 2 * MIM_MARGIN, top_edge)
+        via(2, drop, bottom + 0.4)
+        risers.append((table[name][1][1], drop, bottom + 0.4, 2, 2))
+        rect("met4", bus_right, bus.bottom, bus.right, bus.top)
+        bus_right = bus.right
+    risers.append((table[names[0]][1][0], top_x, bus.center().y, 4, 4))
+
+for net, (x, width) in pin_x.items():
+    y = track_y[net]
+    rect("met4", x - width / 2, y - 0.2, x + width / 2, top_edge)
+    if width > 0.5:
+        rect("met3", x - width / 2, y - 0.2, x + width / 2, y + 0.2)
+        devices.cuts("via3", db.DBox(x - width / 2, y - 0.2, x + width / 2, y + 0.2), 0.2, 0.2, 0.06)
+    else:
+        via(3, x, y)
+    label("met4", net, x, top_edge - 0.5)
+connect(track_y)
+
+box = devices.top.bbox()
+devices.top.transform(db.Trans(-box.left, -box.bottom))
+write(OUT)

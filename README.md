@@ -137,13 +137,13 @@ extracts it and runs one row on that block alone at tt, ss_cold and ff_hot.
 | block | file | ports | what it does |
 |---|---|---|---|
 | bias | cells/gcm_bias.spice, layout/gcm_bias.py | vdd vss ibias c ibx1 ibm1 ibx2 ibm2 ibw2 | cascode mirror from the 10 uA bench current, five 1 uA sinks, start-up injector and clamp on c, drawn |
-| input buffer | cells/cfoa_input.spice | vdd vss y x fb gp gn vcp vcn ib | class-AB follower from Y to X: PMOS-input folded cascode, floating class-AB control, cascoded common-source output pair with poly degeneration |
-| mirror | cells/cfoa_mirror.spice | vdd vss gp gn vcp vcn z ib | cascoded 1:1 copy of the output pair into Z; makes the cascode gates for both |
-| output buffer | cells/cfoa_output.spice | vdd vss z w fb vcp vcn ib | the input buffer used from Z to W |
+| input buffer | cells/cfoa_input.spice | vdd vss y x fb gp gn vcp vcn ib sp sn kp kn | class-AB follower from Y to X: PMOS-input folded cascode, floating class-AB control, cascoded common-source output pair; its degeneration and class-AB stack resistors (sp, sn, kp, kn to the rails) are drawn by the block that holds it |
+| mirror | cells/cfoa_mirror.spice | vdd vss gp gn vcp vcn z ib sp sn | cascoded 1:1 copy of the output pair into Z, degenerated from sp and sn like the pair; makes the cascode gates for both |
+| output buffer | cells/cfoa_output.spice | vdd vss z w fb vcp vcn ib | the input buffer used from Z to W, with its own 30 um resistor units |
 | node CFOA (U1) | cells/cfoa_node.spice, layout/cfoa_node.py | vdd vss y x fbx z ibx ibm | X1 and its Z1 copy, with their sizes, and X1's Miller caps; no W stage; drawn |
-| capacitor CFOA (U2) | cells/cfoa_cap.spice | vdd vss y x fbx z w fbw ibx ibm ibw | X2, its Z2 copy and W2, with their sizes |
+| capacitor CFOA (U2) | cells/cfoa_cap.spice, layout/cfoa_cap.py | vdd vss y x fbx z w fbw ibx ibm ibw | X2, its Z2 copy and W2, with their sizes, X2's and W2's Miller caps, and the 1 MOhm strings of 50 um units; drawn |
 | passive core | cells/gcm_core.spice, layout/gcm_core.py | plate x1 c q x2 w2 vdd vss | Rx1, C1, the two Miller twins, and R1 and R2 from 28 equal half units in an ABBA array, drawn |
-| multiplier | cells/ganocap.spice | vdd vss ibias plate | bias, U1, U2 and the core |
+| multiplier | cells/ganocap.spice, layout/ganocap.py | vdd vss ibias plate | ganocap_open (bias, U1, U2 and the core, each loop's two ends on separate pins) and ganocap around it, whose four joins close the loops; drawn |
 
 The buffers' feedback inputs (fb) are ports so that the stability bench can break each loop in
 place; ganocap ties them to their outputs. X2's Miller caps carry a current that Z2 would copy
@@ -176,12 +176,12 @@ from the run folders of a sign-off run (matplotlib 3.11.2, which the target inst
 
 | path | contents |
 |---|---|
-| cells/ | one block a file: gcm_bias, cfoa_input, cfoa_mirror, gcm_core (leaf blocks), cfoa_output, cfoa_node, cfoa_cap, ganocap, and gcm_miller (the shared Miller cap size) |
-| layout/ | one klayout.db script for each drawn block (gcm_core, cfoa_node, gcm_bias), the module of device shapes that they share (devices.py), and the script that renders their PNGs |
+| cells/ | one block a file: the drawn leaves gcm_bias, cfoa_node, cfoa_cap and gcm_core, the stages they instance (cfoa_input, cfoa_mirror, cfoa_output), the top ganocap, and gcm_miller (the shared Miller cap size) |
+| layout/ | one klayout.db script for each drawn block (gcm_core, cfoa_node, cfoa_cap, gcm_bias) and for the top (ganocap), the module of device shapes that they share (devices.py), and the script that renders their PNGs; cfoa_cap.py uses U1's reader and row drawing from cfoa_node.py |
 | benches/ | ngspice decks, one for each bench of the configurations in signoff/ |
 | meas/ | measurement code that the benches run after ngspice (phase, noise, step, loop margin), and the model fit |
 | model/ | the Verilog-A model of the plate |
 | tests/ | pytest tests of the measurement code, with generated inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the configurations (ganocap; gcm_core, cfoa_node and gcm_bias for the drawn blocks alone; ganocap_crossing for the one corner crossing kept as a row; ganocap_schematic for the rows that read inside a device; blocks.corners.toml, the three corners that the drawn blocks' configurations include), the locked limits of the specification and the pending list |
+| signoff/ | the configurations (ganocap; gcm_core, cfoa_node, cfoa_cap and gcm_bias for the drawn blocks alone; ganocap_top for the drawn macro; ganocap_crossing for the one corner crossing kept as a row; ganocap_schematic for the rows that read inside a device; blocks.corners.toml, the three corners that the drawn blocks' configurations include), the locked limits of the specification and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
 | doc/ | the datasheet and its plots (with their generator), the design review table, the record of design failures and the crossings |

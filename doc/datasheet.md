@@ -144,11 +144,12 @@ In a schematic, include the top cell, which includes the cells it instances, and
     .include cells/ganocap.spice
     xcap vdd 0 ibias plate ganocap
 
-For the drawn blocks (gcm_core, cfoa_node and gcm_bias), build them with `make gds` and
-extract each with `signoff extract signoff/BLOCK.toml BLOCK`, which writes
-build/extracted/BLOCK.spice with the schematic's port order. Include those files ahead of
-cells/ganocap.spice, because ngspice keeps the first definition of a subcircuit and ignores
-the schematic's.
+The macro is drawn. Build it with `make gds` (build/gds/ganocap.gds, with the four leaf
+blocks inside) and extract it with `signoff extract signoff/ganocap_top.toml ganocap`, which
+writes build/extracted/ganocap.spice with the schematic's port order. Include that file ahead
+of cells/ganocap.spice, because ngspice keeps the first definition of a subcircuit and ignores
+the schematic's. A leaf block is extracted the same way from its own configuration
+(`signoff extract signoff/BLOCK.toml BLOCK`).
 
 For a system simulation, the Verilog-A model stands for the whole capacitor. Build it with
 `make model` (OpenVAF) and load the OSDI file in your own ngspice deck:

@@ -232,6 +232,78 @@ a track other than the array's lowest ones would run under a MIM.
 the others', with spacings that no shift could meet, and never stopped. It now uses the drawn
 spacings (0.42 um beside a met2 landing, 0.62 um on met4) over a bounded number of shifts.
 
+## Drawn U2 (cfoa_cap)
+
+**Straight units for the long resistors.** X2's and Z2's 1 MOhm degeneration and X2's 2 MOhm
+class-AB stacks were single strips of 1 to 2 mm inside the buffer and mirror cells, shared with
+X1 and Z1 at 10 um. A strip that long cannot be drawn straight, and a subcircuit cannot vary
+its number of units by parameter. The degeneration and stack resistors now sit in the block
+that holds the buffer, so U2 draws twenty 50 um units a MOhm (cfoa_deg) and U1 and W2 keep
+their single units. U1's GDS is unchanged by the move (XOR of zero shapes).
+
+**Rows above the array's lower tier.** The first floorplan carried every array net out on
+the lowest channel rows, and with a 40 um NMOS row those rows rose above the lower tier of
+resistor bodies. A jog column ran its met2 into the PMOS risers (m2.2, m2.7, met2.2). The NMOS
+stacks were regrouped into a 33.5 um row, so the array rows stay inside the lower tier.
+
+**Latch-up reach in tall rows.** Stacks of 38 to 44 um left diffusion more than 15 um from
+both tie rows (LU.2, LU.3), and the X2 input pair in four crossed rows could not be reached
+from its ends. Tie columns now stand between stacks wherever a stack would reach more than
+14 um from the last tie, and the X2 pair is drawn in two crossed rows.
+
+**Tie columns against the tie rows.** The first columns overlapped the rows' contacts
+(ct.1, licon.1, mcon.2) and left slivers (difftap.3, li.3, nsdm.1). The columns now stop
+1.05 um from the rows, join them on met1 only, and keep 2 um from each other.
+
+**Layout that changed between runs.** Channel rows were sorted by the start of their span
+only, so nets with the same start came out in Python's hash order and two runs differed by
+23 to 271 shapes. The channel now sorts by span and then by name.
+
+**X2's margin with the extraction.** The first draw put 57 fF on gp and 78 fF on gn against
+the 6 fF estimates, and `stab` gave X2 43.4 degrees at tt. Moving gp and gn to the channel's
+edges with free rows beside them, drawing X2's NMOS output stage under its PMOS and turning
+xmcp so that gp takes its inner column brought them to 29.5 and 39.9 fF and X2 to 46.76
+degrees at tt, but 44.43 at ss_cold and 44.99 at ff_hot (`signoff sim signoff/ganocap.toml
+stab --corner ss_cold,ff_hot`). About 17 fF of gp and 22 fF of gn sit in the devices' own gate
+rows and diffusion columns, which no routing removes. The Miller caps and their twins went
+from 26 to 29 um (wc_x2), which the U2 layout holds beside W2's 22 um pair. The larger pair
+(30 um) does not fit over the input pairs. Runs on the whole extraction, 30 samples at
+ss_cold (`signoff sim signoff/ganocap.toml stab --corner ss_cold,ff_hot`):
+
+| X2 and twins, W2 | least of 30 samples, ss_cold | nominal at ff_hot (X2, W2) | verdict |
+|---|---|---|---|
+| 26 um, 22 um | 43.89 deg | 44.73, 44.22 deg | missed |
+| 28 um, 23 um | 45.37 deg | 47.41, 49.18 deg | too close to 45 |
+| 29 um, 22 um | 46.16 deg | 48.59, 46.56 deg | kept |
+
+**W2's margin at ff_hot.** W2 fell to 44.85 degrees at ff_hot, because its sp and then its sn
+track ran beside its ncas bias track across the block (28 fF). The channel now puts the rails
+between them, which gives 47.09 degrees on U2's own extraction.
+
+## Drawn top (ganocap)
+
+**y1 left open.** lvs of ganocap_open found U1's input pair gates on a net of their own: the
+y1 drop ended 0.1 um short of the label that names the port. The drop now ends under its
+label.
+
+**Met3 pads below the minimum area.** Via stacks that pass through met3, and a one-point track
+for fbx1, left met3 below 0.24 um2 (m3.6). Each passing stack gets a 0.5 um pad and a short
+track keeps the least length.
+
+**Core's vss drop on c.** With the twins at 29 um the core's resistor array moved right, and
+the vss drop, placed at a fixed distance in the core, landed on c: the extraction stopped with
+c and vss shorted. The core's vss pin is now labelled on its tie column, and the top reads
+the point from there.
+
+**Area.** The whole takes 83,800 um2 against the 45,000 um2 budget. The leaf blocks alone add
+up to 68,700 um2 (U2 35,519, core 16,602, U1 12,007, bias 4,571), and C1 over U2's resistor
+array takes back 10,404 um2, so even a floorplan without any gap would need 58,300 um2. The
+bias row (256 um) sets the width of its band, and the stacked bands leave about 30% of the box
+empty. One other floorplan was estimated but not drawn: the bias below U2 and the core turned
+a quarter, so that the twins and the R1 and R2 array stand above U2's array and U1 beside
+them, at about 65,000 um2. Neither reaches the budget without redrawing U2's device rows and
+the bias row more compactly.
+
 ## Model (ganocap.va and its fit)
 
 **Rnet without X1's own delay.** The first fit took Rnet as X1's output resistance less the
