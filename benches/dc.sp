@@ -22,12 +22,12 @@ op
 tran 1u 300u
 let gap = 1000*abs(v(xdut.c) - v(plate))
 let error = 1000*(v(plate) - v(ref))
-meas tran c_gap_mv find gap at=300u
-meas tran error_mv find error at=300u
-meas tran error_250u find error at=250u
-let settle_uv = 1000*abs(error_mv - error_250u)
-echo "c_gap_mv = $&c_gap_mv"
-echo "error_mv = $&error_mv"
+meas tran gap_end find gap at=300u
+meas tran error_end find error at=300u
+meas tran error_before find error at=250u
+let settle_uv = 1000*abs(error_end - error_before)
+echo "c_gap_mv = $&gap_end"
+echo "error_mv = $&error_end"
 echo "settle_uv = $&settle_uv"
 .endc
 .end

@@ -262,10 +262,10 @@ for name, net, x_core, y_core, low in (("x", "x2", x2_core, x2_riser.top - 0.2, 
     drop(x_core, b_y[net], y_core)
     stack(x_core, y_core, low, 4)
     tag("met3", net, x_u2, b_y[net])
-join_y = u2.top + 0.3
+join_y = u2.top + 0.55
 for name, net in (("fbx", "fbx2"), ("fbw", "fbw2")):
     _, box = pin("cfoa_cap", name)
-    vwire("met4", box.center().x, box.top - 0.3, join_y + 0.3, 0.4)
+    vwire("met4", box.center().x, box.top - 0.3, join_y + 0.2, 0.4)
     tag("met4", net, box.center().x, join_y + 0.1)
 
 
@@ -320,6 +320,15 @@ for net in ("vdd", "vss"):
 _, bias_vdd = pin("gcm_bias", "vdd")
 x = bias_down("vdd", a_y["vdd"])
 stack(x, a_y["vdd"], 3, 4)
+
+# the bias block labels vdd on a met1 piece as well as on its met2 pin; both go to the trunk
+bias_cell = layout.cell("gcm_bias")
+for shape in bias_cell.each_shape(layout.layer(*devices.TEXT["met1"])):
+    if shape.text.string == "vdd":
+        point = TRANS["gcm_bias"] * db.DPoint(shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+        stack(point.x, point.y, 1, 4)
+        vwire("met4", point.x, point.y, a_y["vdd"])
+        stack(point.x, a_y["vdd"], 3, 4)
 _, bias_vss = pin("gcm_bias", "vss")
 vss_x = bias_x + 6.0
 vss_rail_y = bias_top - 1.7

@@ -115,13 +115,17 @@ the curves and explains how to use the model.
 
 | drawn block | area | size | configuration |
 |---|---|---|---|
-| gcm_core (doc/gcm_core_layout.png) | 16,296 um2 | 160 um by 102 um | signoff/gcm_core.toml: R2/R1 = 49.00 at tt, ss_cold and ff_hot |
-| cfoa_node (doc/cfoa_node_layout.png) | 12,007 um2 | 167 um by 72 um | signoff/cfoa_node.toml: Z1 copy error at most 0.01% |
-| gcm_bias (doc/gcm_bias_layout.png) | 4,571 um2 | 256 um by 18 um | signoff/gcm_bias.toml: least sink current 1.01 uA |
+| gcm_core (doc/gcm_core_layout.png) | 16,602 um2 | 163 um by 102 um | signoff/gcm_core.toml: R2/R1 of the extracted array |
+| cfoa_node (doc/cfoa_node_layout.png) | 12,007 um2 | 167 um by 72 um | signoff/cfoa_node.toml: Z1 copy error |
+| cfoa_cap (doc/cfoa_cap_layout.png) | 35,519 um2 | 313 um by 113 um | signoff/cfoa_cap.toml: Z2 copy gain |
+| gcm_bias (doc/gcm_bias_layout.png) | 4,571 um2 | 256 um by 18 um | signoff/gcm_bias.toml: least sink current |
+| ganocap, the whole (doc/ganocap_layout.png) | 83,800 um2 | 380 um by 221 um | signoff/ganocap_top.toml: K_eff at 10 kHz and the area goal |
 
 Each passes Magic's and KLayout's DRC and netgen's LVS in its own configuration, which also
-extracts it and runs one row on that block alone at tt, ss_cold and ff_hot.
-
+extracts it and runs one row on that block alone at tt, ss_cold and ff_hot. In the whole, C1
+sits over U2's resistor array, the bias block lies between U2 and the core below and U1 above,
+and the wires between the blocks run on met3 tracks and met4 drops. The whole misses its
+45,000 um2 footprint budget (doc/failures.md, Drawn top).
 
 ## Pins
 

@@ -109,12 +109,15 @@ from 284 to 260 kHz.
 
 | drawn block | area | size |
 |---|---|---|
-| gcm_core, the passive core | 16,296 um2 | 160 um by 102 um |
+| gcm_core, the passive core | 16,602 um2 | 163 um by 102 um |
 | cfoa_node, U1 | 12,007 um2 | 167 um by 72 um |
+| cfoa_cap, U2 | 35,519 um2 | 313 um by 113 um |
 | gcm_bias, the bias block | 4,571 um2 | 256 um by 18 um |
+| ganocap, the whole | 83,800 um2 | 380 um by 221 um |
 
-The areas come from `signoff run` of each block's own configuration. U2 and the top are not
-drawn yet.
+The areas come from `signoff run` of each block's own configuration and of
+signoff/ganocap_top.toml. C1 sits over U2's resistor array, and the whole still misses the
+45,000 um2 footprint budget (see What is not met).
 
 ## Curves
 
@@ -136,6 +139,10 @@ PLOT_RUN set to a folder that holds them), and each plot names its run.
 ![Layout of U1](cfoa_node_layout.png)
 
 ![Layout of the bias block](gcm_bias_layout.png)
+
+![Layout of U2](cfoa_cap_layout.png)
+
+![Layout of the whole multiplier](ganocap_layout.png)
 
 ## Using ganocap
 
