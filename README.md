@@ -33,47 +33,47 @@ lifts c off 0 V and a clamp that pulls it down from near vdd.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/ganocap.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_hot` runs of every bench on the design of commit 6e1f900 (noise and power
-at tt, their rows' corner), which run each mismatch row at all four corners. The corners are
-those of the specification: tt, ss at 3.0 V and -40 C and 85 C, and ff at 3.6 V and 85 C, with
-both reference ends where the row asks for them. The passive core (gcm_core), U1 (cfoa_node)
-and the bias block (gcm_bias) are drawn, and every bench simulates their Magic extractions
-(capacitance only). U2 (cfoa_cap) is still a schematic with junction areas and estimated wire
-loads. The model rows compare the Verilog-A model, fitted from block runs at each corner,
-with the transistors. The sign-off itself is `signoff run` in CI, whose last line per
-configuration is the verdict.
+Every figure below comes from the `signoff run signoff/ganocap.toml` of CI on commit 2667d23,
+which simulates each bench through the multiplier on one flat Magic extraction of the drawn
+whole (capacitance only: the four blocks, the wires between them and C1 over U2's resistor
+array), at the corners of the specification (tt, ss at 3.0 V and -40 C and 85 C, and ff at
+3.6 V and 85 C) and both reference ends where the row asks for them. The DC error comes from
+the CI run of commit e859e18, after the dc bench was changed to read a settled transient. The
+model rows compare the Verilog-A model, fitted from block runs at each corner, with the
+transistors. The sign-off itself is `signoff run` in CI, whose last line per configuration is
+the verdict.
 
 | row | limit | worst over the corners | where | status |
 |---|---|---|---|---|
-| K_eff at 10 kHz | 46 to 54 | 50.99 to 51.26 | ss_cold, ff_hot | met |
-| K_eff, 30 mismatch samples at tt | 46 to 54 | 50.34 to 53.24 | tt | met |
-| phase, 2 to 100 kHz | -96 to -84 deg | -90.37 to -89.56 deg | ff_hot 1.5 V, ss_hot 1.2 V | met |
-| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -93.60 to -89.52 deg | ff_hot 1.5 V, ss_hot 1.2 V | met |
-| noise, 10 Hz to 200 kHz | at most 40 uV | 39.75 uV | tt | met |
-| spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 356.8 nV/rtHz | tt | not met |
-| DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | 14.30 mV | ss_cold, 1.5 V | met |
+| K_eff at 10 kHz | 46 to 54 | 51.02 to 51.31 | ff_hot 1.5 V | met |
+| K_eff, 30 mismatch samples at tt | 46 to 54 | 49.03 to 51.72 | tt | met |
+| phase, 2 to 100 kHz | -96 to -84 deg | -91.39 to -90.00 deg | ff_hot 1.5 V | met |
+| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -113.9 deg | ss_hot 1.5 V | not met |
+| noise, 10 Hz to 200 kHz | at most 40 uV | 39.96 uV | tt | met |
+| spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 354.5 nV/rtHz | tt | not met |
+| DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | -11.20 to 12.58 mV | ss_cold, 1.5 V | met |
 | settling of the 1.2 to 1.5 V step to 0.1% | at most 250 us | 180.0 us | ss_hot | met |
 | overshoot of that step | at most 2% | 0.0000002% | ss_hot | met |
-| k_tran, capacitive charge over C1 | 46 to 54 | 50.93 to 51.21 | ss_cold, ff_hot | met |
-| power at 3.3 V | at most 250 uW | 157.8 uW | tt | met |
-| least phase margin of every loop | at least 45 deg | 48.81 deg (X2) | ss_cold | met |
-| least phase margin, 30 mismatch samples at tt and ss_cold | at least 45 deg | 48.05 deg | ss_cold | met |
-| start-up from a 10 us or 1 ms ramp | at most 500 us | 173.5 us | ss_hot | met |
-| supply rejection at 1 kHz and 10 kHz | at least 60 and 40 dB | 60.76 and 44.28 dB | ss_hot, 1.5 V | met |
-| model filter corner against the transistors | +/-5% | +0.10 to +0.16% | every corner | met |
-| model's parallel conductance Gp | at most 150 nS | 0.10 to 0.20 nS | every corner | met |
-| model's plate noise against the transistors | +/-5% | +0.26 to +0.46% | every corner | met |
+| k_tran, capacitive charge over C1 | 46 to 54 | 43.24 | tt | not met |
+| power at 3.3 V | at most 250 uW | 157.9 uW | tt | met |
+| least phase margin of every loop | at least 45 deg | 46.56 deg (W2) | ff_hot | met |
+| least phase margin, 30 mismatch samples at tt and ss_cold | at least 45 deg | 46.16 deg | ss_cold | met |
+| start-up from a 10 us or 1 ms ramp | at most 500 us | 172.5 us | ss_hot | met |
+| supply rejection at 1 kHz | at least 60 dB | 59.80 dB | ss_hot, 1.5 V | not met |
+| supply rejection at 10 kHz | at least 40 dB | 43.11 dB | ss_hot, 1.5 V | met |
+| model filter corner, Gp and plate noise against the transistors | | no model at ss_cold and ss_hot | | not met |
 
-The design was given room on the DC error and the loop margin before U2 is drawn, because an
-extraction moves the fixed mismatch seeds onto other devices. The 30-sample DC error lies within
-14.30 mV at every corner (13.70 mV at tt), and the least loop margin of 30 samples is 49.65,
-48.05, 49.78 and 47.54 degrees at tt, ss_cold, ss_hot and ff_hot (the project's row holds tt
-and ss_cold). The same change brought the noise to 39.75 uV, inside its limit, and X2's output
-resistance at 200 kHz to 8.0 kOhm at worst (ss_cold). doc/failures.md lists every attempt.
+What is not met has a row in `signoff/pending` with its reason. The k_tran row fails at tt
+only, where Newton misses the operating point at 1.2 V on the whole extraction and the step
+bench starts from ngspice's transient fallback before the plate has settled. The supply
+rejection at 1 kHz lost about 1 dB to the wires between the blocks and the larger Miller caps,
+and the model's noise fit no longer fits the noise on c as white plus flicker at ss_cold and
+ss_hot. X2's Miller caps and their twins went from 26 to 29 um, because U2's drawn gp and gn
+took X2's margin below 45 degrees (doc/failures.md, Drawn U2).
 
-The DC error holds at 200 samples too: `signoff sim signoff/ganocap.toml dc --corner tt
---samples 200` (what `make dc200` runs) on commit 6e1f900 gives these figures.
+At 200 samples, `signoff sim signoff/ganocap.toml dc --corner tt --samples 200` (what `make
+dc200` runs) gave these figures on commit 6e1f900, with U2 still a schematic. It has not been
+repeated on the whole extraction.
 
 | reference | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
@@ -83,22 +83,24 @@ The DC error holds at 200 samples too: `signoff sim signoff/ganocap.toml dc --co
 The largest shares of the sigma are the Z2 copy offset (K times 2.7 nA through the 20 kOhm
 source, about 2.7 mV), the Z1 copy offset and the difference of the W2 and X2 offsets.
 
-In the same runs the plate impedance turns inductive between 212 kHz (ss_hot) and 265 kHz
-(ss_cold), so ganocap is a capacitor up to about 210 kHz. Drawing U1 moved that turn down
+On commit 6e1f900 the plate impedance turned inductive between 212 kHz (ss_hot) and 265 kHz
+(ss_cold). On the whole extraction the phase at ss_hot, 1.5 V, reaches -113.9 degrees below
+200 kHz (the stretch row above), so the turn has moved lower there. Drawing U1 moved that turn down
 (284 to 260 kHz at tt) and took about 3 degrees off X1's margin (62.2 to 59.1 degrees at tt),
 in `ac` and `stab` runs at tt with U1 as its schematic and as its extraction before the margin
 change, because its extracted nets carry more capacitance than the estimates did (85 fF on
 X1's folding node, 71 fF on x, 103 fF on the tail).
 
 The project's own rows hold the start-up cases, the large-signal recovery and the blocks to
-their budgets. After every start-up run, in 10 mismatch samples at ss_cold too, the plate ends
-within 12 mV of the reference with c on the plate, and a 10 mV step then shows K from 49.3 to
-53.4. After 200 ns current pulses of 300 uA into w2 and q and 30 uA into x2, w2 and x2 are
-back within 0.37 mV of c 25 us later at every corner, and at the crossing of slow devices with
-low resistance at 85 C (signoff/ganocap_crossing.toml). Every X, W and Z device keeps at least
-303 mV of Vds - Vdsat over the reference range at tt and ss_cold (signoff/ganocap_schematic.toml,
-which reads inside the schematic devices). The Z2 mirror's gain lies within 0.02% of 1, but
-its noise (0.25 to 0.33 pA/rtHz at 1 kHz against 0.2) and its quiescent offset (2.7 nA sigma
+their budgets. In the CI run of commit 2667d23, after every start-up run (in 10 mismatch
+samples at ss_cold too) the plate ends within 9 mV of the reference with c on the plate, and a
+10 mV step then shows K from 49.3 to 53.0. After 200 ns current pulses of 300 uA into w2 and q
+and 30 uA into x2, w2 and x2 are back within 0.69 mV of c 25 us later at every corner, and at
+the crossing of slow devices with low resistance at 85 C (signoff/ganocap_crossing.toml).
+Every X, W and Z device keeps at least 371 mV of Vds - Vdsat over the reference range at
+ss_cold (signoff/ganocap_schematic.toml in the CI run of commit e859e18, which reads inside
+the schematic devices). The Z2 mirror's gain lies within 0.03%
+of 1, but its noise (0.25 to 0.32 pA/rtHz at 1 kHz against 0.2) and its offset (3.9 nA sigma
 at tt against 2 nA) miss their budget lines. The corners were crossed once outside CI, on an
 earlier design (doc/crossings.md). `signoff/pending` lists every row and part that is not met
 or not built, with its reason.
@@ -109,9 +111,10 @@ and a noise voltage in series with the plate (X1's own noise, which it does not)
 bench fits each parameter from block runs at the same corner (the core's ratio, both Z mirror
 gains, X1's output resistance, the delays of the chain, the conductance and noise on c, and
 X1's noise at the plate with c held) and then runs the 20 kOhm, 2 pF filter with the
-transistors and with the model. The model reads K 50.92 to 51.17 at 10 kHz, its filter corner
-lies within 0.17% of the transistors', and its plate noise within 0.5%. doc/datasheet.md has
-the curves and explains how to use the model.
+transistors and with the model. On the whole extraction the fit stops at ss_cold and ss_hot,
+where the noise on c is no longer white plus flicker within the bench's tolerance (off by
+32%), so the model rows are open there. doc/datasheet.md explains how to use the model; its
+curves and model figures come from commit 6e1f900.
 
 | drawn block | area | size | configuration |
 |---|---|---|---|
@@ -119,10 +122,13 @@ the curves and explains how to use the model.
 | cfoa_node (doc/cfoa_node_layout.png) | 12,007 um2 | 167 um by 72 um | signoff/cfoa_node.toml: Z1 copy error |
 | cfoa_cap (doc/cfoa_cap_layout.png) | 35,519 um2 | 313 um by 113 um | signoff/cfoa_cap.toml: Z2 copy gain |
 | gcm_bias (doc/gcm_bias_layout.png) | 4,571 um2 | 256 um by 18 um | signoff/gcm_bias.toml: least sink current |
-| ganocap, the whole (doc/ganocap_layout.png) | 83,800 um2 | 380 um by 221 um | signoff/ganocap_top.toml: K_eff at 10 kHz and the area goal |
+| ganocap, the whole (doc/ganocap_layout.png) | 83,800 um2 | 380 um by 221 um | signoff/ganocap_top.toml: K_eff at 10 kHz 51.02 to 51.31 at tt, ss_cold and ff_hot, and the area goal (missed) |
 
-Each passes Magic's and KLayout's DRC and netgen's LVS in its own configuration, which also
-extracts it and runs one row on that block alone at tt, ss_cold and ff_hot. In the whole, C1
+Each leaf passes Magic's and KLayout's DRC and netgen's LVS in its own configuration, which
+also extracts it and runs one row on that block alone at tt, ss_cold and ff_hot. The whole
+passes DRC, and its LVS stops on one device of the bias block's sink row that signoff finds
+joined to its net only through the substrate (open in signoff/pending); ganocap_open, which
+every bench simulates, is matched by the extraction of each run. In the whole, C1
 sits over U2's resistor array, the bias block lies between U2 and the core below and U1 above,
 and the wires between the blocks run on met3 tracks and met4 drops. The whole misses its
 45,000 um2 footprint budget (doc/failures.md, Drawn top).

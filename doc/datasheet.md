@@ -58,6 +58,15 @@ leak at most 0.15 pA into c.
 
 ## Performance
 
+The drawn whole was signed off by CI on commit 2667d23, with every bench through the
+multiplier on one flat extraction of the whole. It meets K_eff (51.02 to 51.31), the phase to
+100 kHz (-91.39 to -90.00 degrees), the noise (39.96 uV at tt), the settling (180.0 us), the
+power (157.9 uW), the least loop margin (46.56 degrees, and 46.16 degrees over 30 mismatch
+samples), the start-up and the supply rejection at 10 kHz (43.11 dB). What it misses is listed
+under What is not met. The table below comes from the earlier design, with U2 still a
+schematic and the Miller caps and twins at 26 um.
+
+
 Every figure comes from `signoff sim signoff/ganocap.toml BENCH --corner
 tt,ss_cold,ss_hot,ff_hot` runs of every bench on the design of commit 6e1f900 (noise and power
 at tt), over the four corners of the specification (tt; ss at 3.0 V and -40 C and 85 C; ff at
@@ -85,9 +94,9 @@ at tt), over the four corners of the specification (tt; ss at 3.0 V and -40 C an
 | model's Gp | | 0.101 nS | 0.140 nS | 0.201 nS | at most 150 nS | model |
 | model's plate noise against the transistors' | 20 kOhm, 2 pF, 10 Hz to 200 kHz | +0.26% | +0.42% | +0.46% | within 5% | model |
 
-"Extracted" marks a figure taken with the passive core, U1 and the bias block drawn and
-extracted (capacitance only) and U2 as its schematic with junction areas and estimated wire
-loads, and "model" one from the Verilog-A model.
+In that table "extracted" marks a figure taken with the passive core, U1 and the bias block
+drawn and extracted (capacitance only) and U2 as its schematic with junction areas and
+estimated wire loads, and "model" one from the Verilog-A model.
 
 The DC error holds at 200 samples as well: `signoff sim signoff/ganocap.toml dc --corner tt
 --samples 200` on commit 6e1f900 gives a mean of 0.32 mV and a sigma of 4.79 mV at 1.2 V, and
@@ -234,14 +243,19 @@ their reasons.
 
 ## What is not met
 
-These rows are not met, with their best figure. `signoff/pending` keeps the same list with the
-reasons.
+These rows are not met on the drawn whole, with their figure from the CI run of commit 2667d23.
+`signoff/pending` keeps the same list with the reasons.
 
-| row | best figure | limit |
+| row | figure | limit |
 |---|---|---|
-| spot noise at 1 kHz (stretch) | 356.8 nV/rtHz at tt | at most 150 nV/rtHz |
-| Z2 output noise (block budget) | 0.25 to 0.33 pA/rtHz at 1 kHz | at most 0.2 pA/rtHz |
-| Z2 offset (block budget) | sigma 2.7 nA at tt | at most 2 nA |
+| supply rejection at 1 kHz | 59.80 dB at ss_hot, 1.5 V | at least 60 dB |
+| k_tran, capacitive charge over C1 | 43.24 at tt (the step bench starts from ngspice's transient fallback at 1.2 V) | 46 to 54 |
+| model filter corner, Gp and plate noise | no model at ss_cold and ss_hot (the noise fit misses by 32%) | within 5%, 150 nS |
+| footprint | 83,800 um2 | at most 45,000 um2 |
+| phase, 2 to 200 kHz (stretch) | -113.9 deg at ss_hot, 1.5 V | -96 to -84 deg |
+| spot noise at 1 kHz (stretch) | 354.5 nV/rtHz at tt | at most 150 nV/rtHz |
+| Z2 output noise (block budget) | 0.25 to 0.32 pA/rtHz at 1 kHz | at most 0.2 pA/rtHz |
+| Z2 offset (block budget) | sigma 3.9 nA at tt | at most 2 nA |
 
-U2 and the top are not drawn yet, so the layout of the whole multiplier and its area are
-still to come.
+The LVS of the drawn whole also stops on one device of the bias block's sink row, which
+signoff finds joined to its net only through the substrate.

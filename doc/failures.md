@@ -304,6 +304,22 @@ a quarter, so that the twins and the R1 and R2 array stand above U2's array and 
 them, at about 65,000 um2. Neither reaches the budget without redrawing U2's device rows and
 the bias row more compactly.
 
+**Operating point at tt and 1.2 V.** On the whole extraction Newton, gmin stepping and source
+stepping all fail at tt with the plate at 1.2 V, and ngspice falls back to a transient op that
+leaves the plate 60 mV short (dc bench, nominal and 15 of 30 samples; a 300 us transient from
+there settles to 7 uV). The dc bench now reads its figures 300 us into a transient. The first
+version printed error_mv from both a meas and an echo, and CI refused the row because a sample
+must give one value. The step bench still starts from the fallback, and its k_tran row reads
+43.24 at tt (open in the pending list).
+
+**LVS of the whole.** lvs of ganocap stops on one NMOS of the bias block's sink row, which
+signoff finds joined to its net only through the substrate, although the bias block passes
+lvs on its own and ganocap_open matches in every bench's extraction. Joining the bias block's
+met1 vdd label to the trunk did not change it. Open in the pending list.
+
+**Model fit on the whole extraction.** The model bench stops at ss_cold and ss_hot because the
+noise on c no longer fits white plus flicker (the fit misses by 32%). Not looked into yet.
+
 ## Model (ganocap.va and its fit)
 
 **Rnet without X1's own delay.** The first fit took Rnet as X1's output resistance less the
