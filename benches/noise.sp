@@ -1,8 +1,9 @@
 ganocap noise: plate noise with a noiseless reference
 
 vsup vdd 0 {vdd}
+* exactly 10 uA into the pin, from an ideal source: the datasheet's pin condition, with no
+* resistor beside it that would add current and take noise off
 ibias vdd ibias 10u
-rbias vdd ibias 20meg
 vref ref 0 dc {vref} ac 1
 
 xrs ref plate 0 sky130_fd_pr__res_high_po w=0.35 l=19.1
