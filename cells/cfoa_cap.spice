@@ -45,7 +45,7 @@ xr20 r19 b vss sky130_fd_pr__res_high_po w=0.35 l=50
 * because 20 fF more on each took 2.8 to 4.0 degrees off X2's margin.
 * The Miller caps keep the size of their twins in gcm_core.
 xin vdd vss y x fbx gp gn vcp vcn ibx sp sn kp kn cfoa_input wp=4 lp=4 wn=3 lnn=6
-+ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.35 itail=2 kab=5 lab=3 wc={wc_x2} wi=40 li=8 lsink=20
++ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.35 itail=2 kab=5 lab=3 wcp={wcp_x2} wcn={wcn_x2} wi=40 li=8 lsink=20
 + ltop=4 kstack=2
 xrp vdd sp vss cfoa_deg
 xrn sn vss vss cfoa_deg

@@ -4,7 +4,7 @@
 * and each block draws them in straight units of its own length.
 .subckt cfoa_input vdd vss y x fb gp gn vcp vcn ib sp sn kp kn
 + wp=40 lp=1 wn=20 lnn=1 wkp=40 lkp=1 wkn=40 lkn=1
-+ iq=2 itail=2 kab=1 lab=4 wi=20 li=4 wc=16 lcas=500 lsink=8 ltop=8 kstack=4
++ iq=2 itail=2 kab=1 lab=4 wi=20 li=4 wcp=16 wcn=16 lcas=500 lsink=8 ltop=8 kstack=4
 
 * bias from the 1 uA sink on ib
 * L=8 or more on every mirror for matching
@@ -82,8 +82,10 @@ xmkn x vcn dn vss sky130_fd_pr__nfet_g5v0d10v5 w={wkn} l={lkn} ad={wkn*0.29} as=
 
 * cascoded miller compensation
 * The caps return to the folding and mirror nodes to avoid the right-half-plane zero of X2, whose
-* degenerated output pair has only about 2 uS.
-xcmp x pt sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}
-xcmn x f2 sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}
+* degenerated output pair has only about 2 uS. pt follows vdd and f2 follows vss, so the pt cap
+* (side wcp) brings supply ripple into x and the f2 cap (side wcn) does not: margin is bought on
+* the f2 side.
+xcmp x pt sky130_fd_pr__cap_mim_m3_1 w={wcp} l={wcp}
+xcmn x f2 sky130_fd_pr__cap_mim_m3_1 w={wcn} l={wcn}
 
 .ends cfoa_input

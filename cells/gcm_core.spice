@@ -13,8 +13,8 @@ xc1 c vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * twins of X2's Miller caps
 * Z2 copies X2's Miller current into C1 along with the R2 current. Each twin returns to the
 * rail that its partner's inner node follows: pt follows vdd, f2 follows vss.
-xcpt c vdd sky130_fd_pr__cap_mim_m3_1 w={wc_x2} l={wc_x2}
-xcf2 c vss sky130_fd_pr__cap_mim_m3_1 w={wc_x2} l={wc_x2}
+xcpt c vdd sky130_fd_pr__cap_mim_m3_1 w={wcp_x2} l={wcp_x2}
+xcf2 c vss sky130_fd_pr__cap_mim_m3_1 w={wcn_x2} l={wcn_x2}
 
 * R1 and R2 from one 140 kOhm unit, drawn as two series halves (ABBA array)
 * l=69.25 at w=0.35: two halves make 139.7 kOhm, the same as one l=139.5 strip.

@@ -175,8 +175,8 @@ now covers the case, or says plainly that none does yet.
        against 26 um twins take K to about 48.3 and supply rejection above 8 kHz to about
        33 dB, and every locked row still passes.
      - serious
-     - Both sizes come from one parameter, wc_x2 in cells/gcm_miller.spice, which the layout
-       script reads too.
+     - Both sizes of each pair come from cells/gcm_miller.spice (wcp_x2, wcn_x2), which the
+       layout script reads too.
      - ``psrr`` (psrr_10k), lvs of gcm_core against its schematic
    * - 21
      - A 3 uA, 200 ns pulse into x2 leaves X2 in a 400 kHz limit cycle at ss_cold with every
@@ -267,8 +267,8 @@ now covers the case, or says plainly that none does yet.
        the devices' own gate rows, and X2's margin falls to 44.4 degrees at ss_cold and 45.0
        at ff_hot, below the locked 45.
      - serious
-     - X2's Miller caps and their twins go from 26 to 29 um (one parameter, wc_x2). The least
-       margin of 30 samples at ss_cold is 46.16 degrees on the whole extraction.
+     - X2's Miller caps and their twins go from 26 to 29 um, and later the cap to f2 and its
+       twin to 32 um (row 36).
      - ``stab`` (rows stability and stability_mismatch) on the extraction of ganocap_open
    * - 30
      - The drawn whole takes 83,800 um2 against the 45,000 um2 footprint budget. The leaves
@@ -330,3 +330,9 @@ now covers the case, or says plainly that none does yet.
        a MIM plate with no vss metal between.
      - ``psrr`` (rows psrr_1k and psrr_10k at every corner and both reference ends);
        ``stab`` at every corner and with 30 samples at tt and ss_cold; ``noise`` at tt
+   * - 36
+     - The stab bench left each gate unloaded; with its load kept, W2 read 43.2 degrees at
+       ff_hot, and the schematic's noise read 40.04 uV.
+     - serious
+     - Miller caps: W2 24 um, X2's f2 side 32 um. X1's pair W=160 L=1.
+     - ``stab``; ``noise_schematic``

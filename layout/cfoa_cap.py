@@ -213,21 +213,29 @@ pins_left = x
 # joined on met4 and dropped left of the pair, each bottom plate dropped on met2 clear of the PMOS
 # risers and of c's gate runs
 def miller(names, left):
-    side = table[names[0]][2]
-    plates = [left + n * (side + 2 * MIM_MARGIN + 1.0) for n in range(len(names))]
+    sides = [table[name][2] for name in names]
+    plates = [left + sum(side + 2 * MIM_MARGIN + 1.0 for side in sides[:n]) for n in range(len(names))]
     drops = [next(x for x in (plate + 0.6 + k * 0.05 for k in range(2000))
                   if clear(x, p_xs, 0.42) and all(not run.left - 1.0 < x < run.right + 1.0 for run in c_runs))
              for plate in plates]
     top_x = next(x for x in (left - 0.8 - k * 0.05 for k in range(400)) if clear(x, n_xs, 0.62))
-    return names, side, plates, drops, top_x
+    return names, sides, plates, drops, top_x
 
 
-w2_side = table[W + "xcmp"][2]
-x2_side = table[X + "xcmp"][2]
-MILLER = [miller([W + "xcmp", W + "xcmn"], wells[1][0] - 0.33),
-          miller([X + "xcmp", X + "xcmn"], wells[3][1] + 0.33 - 2 * (x2_side + 2 * MIM_MARGIN) - 1.0)]
-assert MILLER[1][2][0] - 1.0 > MILLER[0][2][-1] + w2_side + 2 * MIM_MARGIN, "the MIM pairs overlap"
-assert MILLER[1][2][-1] + x2_side + 2 * MIM_MARGIN + 1.0 < pins_left, "a pin runs into a MIM"
+def span(names):
+    """Width of a pair of MIMs with their margins and the 1 um between them."""
+    return sum(table[name][2] + 2 * MIM_MARGIN for name in names) + 1.0
+
+
+# X2's pair ends over the right edge of its input pair's well. W2's pair starts over the left
+# edge of its own, or further left over W2's output well where both pairs would not fit; the
+# check on gp and gn below keeps it off the output pair's gates.
+W2_MIMS, X2_MIMS = [W + "xcmp", W + "xcmn"], [X + "xcmp", X + "xcmn"]
+x2_mims_left = wells[3][1] + 0.33 - span(X2_MIMS)
+MILLER = [miller(W2_MIMS, min(wells[1][0] - 0.33, x2_mims_left - 1.7 - span(W2_MIMS))),
+          miller(X2_MIMS, x2_mims_left)]
+assert MILLER[1][2][0] - 1.0 > MILLER[0][2][-1] + MILLER[0][1][-1] + 2 * MIM_MARGIN, "the MIM pairs overlap"
+assert MILLER[1][2][-1] + MILLER[1][1][-1] + 2 * MIM_MARGIN + 1.0 < pins_left, "a pin runs into a MIM"
 mim_risers = [(table[names[0]][1][0], top_x) for names, _, _, _, top_x in MILLER]
 mim_risers += [(table[name][1][1], drop) for names, _, _, drops, _ in MILLER for name, drop in zip(names, drops)]
 
@@ -238,7 +246,7 @@ mim_risers += [(table[name][1][1], drop) for names, _, _, drops, _ in MILLER for
 PLANE_MARGIN = 0.5
 PLATE_EDGE = 0.3
 plate_spans = [(plate - PLANE_MARGIN, plate + side + 2 * MIM_MARGIN + PLANE_MARGIN)
-               for _, side, plates, _, _ in MILLER for plate in plates]
+               for _, sides, plates, _, _ in MILLER for side, plate in zip(sides, plates)]
 drop_xs = [drop for _, _, _, drops, _ in MILLER for drop in drops]
 planes = []
 for run in c_runs:
@@ -307,16 +315,33 @@ for net, right in reach.items():
 # the PMOS rows go in above the channel, and the MIMs over them up to the top edge
 lift = channel_top + 0.8 - p_near
 place(p_cell, p_risers, lift)
-top_edge = max(devices.top.dbbox().top, upper_top)
+
+
+def floor(sides, plates):
+    """Lowest capm edge of a pair: under each bottom plate, the vss plane over a run of c's gates
+    must keep 0.28 um above the landing of every met2 riser that comes down through it."""
+    left, right = plates[0] - PLANE_MARGIN, plates[-1] + sides[-1] + 2 * MIM_MARGIN + PLANE_MARGIN
+    tops = [0.0]
+    for run in c_runs:
+        low, high = max(run.left, left) - PLANE_MARGIN, min(run.right, right) + PLANE_MARGIN
+        if low < high:
+            tops += [y + 0.185 for _, x, y, metal, _ in risers if metal == 2 and low - 0.45 < x < high + 0.45]
+    return max(tops) + 0.28 + PLATE_EDGE
+
+
+# the MIMs hang from the top edge, which rises where a MIM would reach down to those landings
+top_edge = max([devices.top.dbbox().top, upper_top]
+               + [floor(sides, plates) + side + MIM_MARGIN for _, sides, plates, _, _ in MILLER for side in sides])
 gates = [(x, y) for net, x, y, *_ in risers if net in ("gp", "gn", "xout.gp", "xout.gn")]
 plate_boxes = []
-for names, side, plates, drops, top_x in MILLER:
-    bottom = top_edge - side - 2 * MIM_MARGIN
-    assert not any(plates[0] - 0.5 < x < plates[-1] + side + 2.5 and y > bottom - 0.5 for x, y in gates), \
+for names, sides, plates, drops, top_x in MILLER:
+    # upper edges level, so the top plates' buses line up; the drops land under the larger MIM
+    bottom = top_edge - max(sides) - 2 * MIM_MARGIN
+    assert not any(plates[0] - 0.5 < x < plates[-1] + sides[-1] + 2.5 and y > bottom - 0.5 for x, y in gates), \
         "a MIM over gp or gn"
     bus_right = top_x - 0.15
-    for name, plate, drop in zip(names, plates, drops):
-        capm, bus = mim(plate + MIM_MARGIN, bottom + MIM_MARGIN, side, 3)
+    for name, side, plate, drop in zip(names, sides, plates, drops):
+        capm, bus = mim(plate + MIM_MARGIN, top_edge - side - MIM_MARGIN, side, 3)
 
         # The bottom plate stops PLATE_EDGE under capm, clear of the riser landings of the strip
         # below, and reaches down to its drop in a tab.

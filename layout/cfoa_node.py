@@ -399,20 +399,21 @@ def draw():
     array_top = body_y + max(table[units[0]][3] for units in long) + 2.08
     implants(array_left - RES_W / 2, array_bottom, array_right + RES_W / 2, array_top)
 
-    # Miller MIMs side by side over the array, above the lowest tracks. Each bottom plate drops to
-    # its track on met2; the top plates join along their upper edge and drop to x on met4 clear of
-    # the array's risers.
+    # Miller MIMs side by side over the array, above the lowest tracks, their upper edges level.
+    # Each bottom plate drops to its track on met2; the top plates join along their upper edge and
+    # drop to x on met4 clear of the array's risers.
     mim_nets = {table[name][1][1] for name in ("xin.xcmp", "xin.xcmn")}
     low_nets = array_nets | mim_nets | {"x"}
     mim_y = channel_bottom + len(low_nets) * TRACK_PITCH + 0.6
-    mim_side = table["xin.xcmp"][2]
+    mim_top = mim_y + max(table[name][2] for name in ("xin.xcmp", "xin.xcmn"))
     array_risers = [x for _, x, *_ in risers if x > array_left - 1.0]
     plate_left = mim_left = max(array_left - 1.0, p_right + 2.0)
     x_drop = next(plate_left - 0.8 + n * 0.05 for n in range(1000) if clear(plate_left - 0.8 + n * 0.05, array_risers, 0.62))
     bus_right = None
     for name in ("xin.xcmp", "xin.xcmn"):
         top_net, bottom_net = table[name][1]
-        capm, bus = mim(plate_left + MIM_MARGIN, mim_y + MIM_MARGIN, mim_side, 3)
+        side = table[name][2]
+        capm, bus = mim(plate_left + MIM_MARGIN, mim_top - side + MIM_MARGIN, side, 3)
         plate = rect("met3", plate_left, mim_y, capm.right + MIM_MARGIN, capm.top + MIM_MARGIN)
         drop = plate.left + 0.5
         via(2, drop, mim_y + 0.4)

@@ -165,14 +165,19 @@ def drop(x, y_from, y_to, low=3):
 U1_METAL4 = region("cfoa_node", "met4", "capm")
 
 
+u1_columns = []
+
+
 def u1_column(name):
+    """A free column from the track: clear of the block's met4 and of the columns taken before."""
     _, track, _ = own("cfoa_node", name)
     for step in range(int(track.width() / 0.05)):
         x = track.left + 0.3 + step * 0.05
         if x > track.right - 0.3:
             break
         keep = db.DBox(x - 0.5, track.bottom - 0.3, x + 0.5, u1.top + 1.0)
-        if (U1_METAL4 & db.Region(keep.to_itype(layout.dbu))).is_empty():
+        if (U1_METAL4 & db.Region(keep.to_itype(layout.dbu))).is_empty() and all(abs(x - other) > 0.8 for other in u1_columns):
+            u1_columns.append(x)
             return x, track.center().y
     raise SystemExit(f"no free column from U1's {name} track")
 

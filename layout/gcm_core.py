@@ -11,8 +11,9 @@ from devices import POLY_END, cuts, implants, label, mim, ptap, rect, resistor, 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build/gds/gcm_core.gds"
 
-# The twins keep the size of X2's Miller caps, so we read it from the same parameter.
-WC_X2 = float(re.search(r"^\.param\s+wc_x2\s*=\s*([\d.]+)", (ROOT / "cells/gcm_miller.spice").read_text(), re.M)[1])
+# The twins keep the sizes of X2's Miller caps, so we read them from the same parameters.
+MILLER = (ROOT / "cells/gcm_miller.spice").read_text()
+WCP_X2, WCN_X2 = (float(re.search(rf"^\.param\s+{name}\s*=\s*([\d.]+)", MILLER, re.M)[1]) for name in ("wcp_x2", "wcn_x2"))
 
 # resistor units
 UNIT_W, UNIT_L = 0.35, 69.25
@@ -32,8 +33,8 @@ start("gcm_core")
 
 c1, c1_bus = mim(MARGIN, MARGIN, C1_SIDE, 6)
 twin_x = c1.right + TWIN_GAP
-f2, f2_bus = mim(twin_x, c1.top - WC_X2, WC_X2, 3)
-pt, pt_bus = mim(twin_x, f2.bottom - 2 * MARGIN - 2.0 - WC_X2, WC_X2, 3)
+f2, f2_bus = mim(twin_x, c1.top - WCN_X2, WCN_X2, 3)
+pt, pt_bus = mim(twin_x, f2.bottom - 2 * MARGIN - 2.0 - WCP_X2, WCP_X2, 3)
 
 rect("met3", c1.left - MARGIN, c1.bottom - MARGIN, c1.right + MARGIN, c1.top + MARGIN)
 vss_plate = rect("met3", c1.right, f2.bottom - MARGIN, f2.right + MARGIN, f2.top + MARGIN)
@@ -67,7 +68,7 @@ label("met1", "x1", rx1_x, X1_PIN_Y)
 # span one pitch and the other six span three. R1 unit n is the halves 4n and 4n + 3,
 # strapped at the bottom, with its ends on the w2 and q rails.
 
-left_tap = vdd_plate.right + 1.0
+left_tap = max(vdd_plate.right, vss_plate.right) + 1.0
 x0 = left_tap + 0.205 + TAP_GAP + UNIT_W / 2
 body = 4.0
 xs = [x0 + i * PITCH for i in range(30)]

@@ -158,8 +158,9 @@ and the wires between the blocks run on met3 tracks and met4 drops. The whole mi
 The buffers' feedback inputs (fb) are ports so that the stability bench can break each loop in
 place; ganocap ties them to their outputs. X2's Miller caps carry a current that Z2 would copy
 into C1, so two twin caps of the same size sit on c to take it back, one to each rail that its
-partner's inner node follows. Both sizes come from one parameter, wc_x2 in
-cells/gcm_miller.spice, which the layout script reads too.
+partner's inner node follows. Their sizes come from cells/gcm_miller.spice (wcp_x2 for the cap
+to pt and its twin to vdd, wcn_x2 for the cap to f2 and its twin to vss), which the layout
+script reads too.
 
 ## Set-up
 
@@ -186,7 +187,7 @@ from the run folders of a sign-off run (matplotlib 3.11.2, which the target inst
 
 | path | contents |
 |---|---|
-| cells/ | one block a file: the drawn leaves gcm_bias, cfoa_node, cfoa_cap and gcm_core, the stages they instance (cfoa_input, cfoa_mirror, cfoa_output), the top ganocap, and gcm_miller (the shared Miller cap size) |
+| cells/ | one block a file: the drawn leaves gcm_bias, cfoa_node, cfoa_cap and gcm_core, the stages they instance (cfoa_input, cfoa_mirror, cfoa_output), the top ganocap, and gcm_miller (the shared Miller cap sizes) |
 | layout/ | one klayout.db script for each drawn block (gcm_core, cfoa_node, cfoa_cap, gcm_bias) and for the top (ganocap), the module of device shapes that they share (devices.py), and the script that renders their PNGs; cfoa_cap.py uses U1's reader and row drawing from cfoa_node.py |
 | benches/ | ngspice decks, one for each bench of the configurations in signoff/ |
 | meas/ | measurement code that the benches run after ngspice (phase, noise, step, loop margin), and the model fit |

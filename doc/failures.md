@@ -460,8 +460,8 @@ and 55.3 degrees there.
 
 ## Output noise
 
-The integrated output noise at tt (`noise`, 10 Hz to 200 kHz) is still above its 40 uV limit
-after three attempts. Each line gives the figure and the largest groups that the bench printed.
+The integrated output noise at tt (`noise`, 10 Hz to 200 kHz) stayed above its 40 uV limit
+for three attempts. Each line gives the figure and the largest groups that the bench printed.
 
 | attempt | change | noise | largest groups |
 |---|---|---|---|
@@ -473,3 +473,56 @@ In the third attempt a wider X1 stage at 8 uA reached 40.0 uV with every small-s
 and was dropped for the start-up limit cycle above. Source degeneration of the folding sinks
 does not fit the present bias: the class-AB stack sink shares their gate line and has 0.09 V of
 Vds at ss_cold in X2, so it needs a bias branch of its own.
+
+## Loop margins with the load in place, and the noise on the schematic
+
+**Margins read with the gate unloaded.** The stab bench drove each broken gate from a unity-gain
+probe, so the driving output never carried the gate and its wiring, and only the voltage ratio
+at the break was read. Broken with the load kept, by a series voltage and a shunt current
+injection (Middlebrook's double injection, Tian's method), W2 read 43.19 degrees at ff_hot
+against 46.5 from the probe, and X2's least of 30 samples at ss_cold 44.90 degrees against
+46.2. W2's Miller caps (22 um) and X2's (29 um) had been sized against the probe. The fb
+gates of W=80 L=4 and W=40 L=8 input pairs load w2 and x2 near their crossings, and U2's
+drawn gp and gn (29.7 and 40.4 fF) take 4 degrees off X2 at ss_cold: with their wiring
+capacitance removed from the extraction, X2 read 49.9 against 45.8 degrees. Fix: W2's Miller
+caps at 24 um, and X2's cap to f2 and its twin to vss at 32 um, the cap to pt and its twin to
+vdd staying at 29 um. W2 reads 49.05 degrees at ff_hot and X2's least of 30 samples at ss_cold
+46.07 degrees (signoff sim of the stab bench).
+
+**Noise sized onto the limit.** With exactly 10 uA into ibias, the schematic gave 40.04 uV at tt.
+The bench had driven ibias from 10 uA with 20 MOhm from vdd beside it, which put 10.09 uA into
+the pin and took 0.03 uV off, and the locked row was judged on the extraction only. X1's
+folding sinks gave 184 uV2 of the 1603 uV2, all above the filter corner. Fix: X1's input pair
+at W=160 L=1 in place of W=80 L=2, the same gate area nearer weak inversion, so its larger gm
+divides the sinks' noise down. The schematic gives 39.32 uV and the extraction 39.26 uV at tt.
+
+Attempts left out, each run on the schematic (signoff sim at the named corner):
+
+| change | gain | why it was left out |
+|---|---|---|
+| X2's two Miller caps and twins at 31 um | X2 +1.1 degrees at ss_cold | psrr_1k fell 1.1 dB at ss_hot (to 59.3 dB) and noise rose 0.27 uV: the cap to pt carries vdd's ripple into x2 |
+| X1's tail at 6 uA, both Miller caps at 32 um | noise 38.97 uV | psrr_1k fell 1.0 dB at ss_hot, for the same reason on x1 |
+| X1's tail at 6 uA, caps 26 um to pt and 38 um to f2 | noise 38.97 uV, psrr kept | the folding sinks at W=32 are drawn as two fingers of L=20, and U1 grew from 12,007 to 17,201 um2 |
+| X1's tail at 6 uA, caps at 26 um | noise 38.72 uV | X1 fell to 43.1 degrees at ff_hot |
+| X2's tail at 3 uA | noise 39.40 uV | X2 fell to 44.1 degrees at ff_hot |
+| X2's cap to f2 and its twin at 34 um | X2 47.87 degrees at ss_cold on the extraction | stretch phase_wide at ss_hot fell from -113.65 to -115.79 degrees; at 32 um it reads -111.40 |
+
+**Planes under larger MIMs.** With W2's caps at 24 um and X2's cap to f2 at 32 um, the MIMs,
+which hang from U2's top edge, came 2 to 3 um further down over the input pairs. The vss plane
+under the first one then lay across a run of fb gate risers that land above the plane's top,
+which the plane's own check missed (it looked only for landings below the plane's top), and
+shorted vss to fbw and fbx. The top edge now rises until every MIM's plane clears the landing
+of every met2 riser under it, which puts U2 1.8 um taller. The two pairs no longer fit side by
+side over the middle wells, so W2's pair packs against X2's and reaches over W2's output well,
+clear of its gp and gn gates.
+
+**Two of U1's columns on one x.** After U1's input pair changed shape, the top's column from
+U1's fbx track landed 0.3 um from the vss column, both on met4, and lvs of the whole found x1
+on vss. Each column from U1 now keeps 0.8 um from those taken before.
+
+**A new draw of the DC error's seeds.** X1's input pair drawn as more, shorter fingers changes
+the order of the devices in the extraction, so the fixed mismatch seeds land on other devices.
+The 30-sample DC error went from -12.2 to 13.2 mV at tt to -18.3 to 16.4 mV, and to -19.0 mV at
+ss_cold. X1's offset does not reach the plate at DC (no current flows through the source
+resistor there), and on the schematic the same seeds give 14.27 mV with the pair at W=80 L=2,
+W=160 L=1 or W=320 L=1, so the move is the new draw, not the pair.
