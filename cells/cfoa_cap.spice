@@ -40,12 +40,15 @@ xr20 r19 b vss sky130_fd_pr__res_high_po w=0.35 l=50
 * kab=5: behind 1 MOhm the gates must swing volts for a few uA, and with kab=3 a 3 uA
 * pulse on x left X2 in a 400 kHz limit cycle at ss_cold. With iq=0.3 the same cycle
 * came back at ss_hot after the 300 uA pulses on w2 and q.
-* lab=3 and ltop=4 take capacitance off gp, gn and d1 for margin under mismatch. gp to gn
-* is at most 1.15 V here (ff_hot), low enough for L=3. Keep the gp and gn wires short,
-* because 20 fF more on each took 2.8 to 4.0 degrees off X2's margin.
+* lab=2.5 and ltop=4 take capacitance off gp, gn and d1 for margin under mismatch: the
+* class-AB devices' channels are most of the capacitance on gp and gn, which sets X2's second
+* pole, and at L=3 the real part of X2's output impedance at 200 kHz read 10.2 kOhm at ss_cold
+* against the rx2 row's 10 kOhm. gp to gn is at most 1.15 V here (ff_hot), low enough for
+* L=2.5; at L=2 the output resistance at 1 kHz turned negative there. Keep the gp and gn
+* wires short, because 20 fF more on each took 2.8 to 4.0 degrees off X2's margin.
 * The Miller caps keep the size of their twins in gcm_core.
 xin vdd vss y x fbx gp gn vcp vcn ibx sp sn kp kn cfoa_input wp=4 lp=4 wn=3 lnn=6
-+ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.35 itail=2 kab=5 lab=3 wcp={wcp_x2} wcn={wcn_x2} wi=40 li=8 lsink=20
++ wkp=4 lkp=2 wkn=8 lkn=1 iq=0.35 itail=2 kab=5 lab=2.5 wcp={wcp_x2} wcn={wcn_x2} wi=40 li=8 lsink=20
 + ltop=4 kstack=2
 xrp vdd sp vss cfoa_deg
 xrn sn vss vss cfoa_deg

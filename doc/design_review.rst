@@ -331,8 +331,8 @@ now covers the case, or says plainly that none does yet.
      - ``psrr`` (rows psrr_1k and psrr_10k at every corner and both reference ends);
        ``stab`` at every corner and with 30 samples at tt and ss_cold; ``noise`` at tt
    * - 36
-     - The stab bench left each gate unloaded; with its load kept, W2 read 43.2 degrees at
-       ff_hot, and the schematic's noise read 40.04 uV.
+     - Broken with its load kept, W2's loop read 43.2 degrees at ff_hot; the schematic's noise
+       read 40.04 uV.
      - serious
-     - Miller caps: W2 24 um, X2's f2 side 32 um. X1's pair W=160 L=1.
-     - ``stab``; ``noise_schematic``
+     - Miller caps: W2 24 um, X2's f2 side 32 um; X2's class-AB L=2.5; X1's pair W=160 L=1.
+     - ``stab``; ``noise_schematic``; ``rx2``

@@ -486,15 +486,23 @@ gates of W=80 L=4 and W=40 L=8 input pairs load w2 and x2 near their crossings, 
 drawn gp and gn (29.7 and 40.4 fF) take 4 degrees off X2 at ss_cold: with their wiring
 capacitance removed from the extraction, X2 read 49.9 against 45.8 degrees. Fix: W2's Miller
 caps at 24 um, and X2's cap to f2 and its twin to vss at 32 um, the cap to pt and its twin to
-vdd staying at 29 um. W2 reads 49.05 degrees at ff_hot and X2's least of 30 samples at ss_cold
-46.07 degrees (signoff sim of the stab bench).
+vdd staying at 29 um.
+
+**X2's output impedance after the larger cap.** With the cap to f2 at 32 um, CI gave rx2 (the
+greatest real part of X2's output impedance to 200 kHz) 10,249 Ohm at ss_cold against 10,000:
+that real part grows about as f squared over X2's unity-gain frequency times its second
+pole, and the cap lowered the first. The second pole sits on gp and gn, whose capacitance is
+mostly the channels of X2's class-AB devices (W=20 L=3); without their wiring capacitance
+the same bench read 9,102 Ohm. Fix: those devices at L=2.5. rx2 reads 8,816 Ohm at ss_cold,
+W2 49.09 degrees at ff_hot, X2 47.38 degrees at ss_cold and 46.47 over 30 samples there
+(signoff sim of the buffer and stab benches).
 
 **Noise sized onto the limit.** With exactly 10 uA into ibias, the schematic gave 40.04 uV at tt.
 The bench had driven ibias from 10 uA with 20 MOhm from vdd beside it, which put 10.09 uA into
 the pin and took 0.03 uV off, and the locked row was judged on the extraction only. X1's
 folding sinks gave 184 uV2 of the 1603 uV2, all above the filter corner. Fix: X1's input pair
 at W=160 L=1 in place of W=80 L=2, the same gate area nearer weak inversion, so its larger gm
-divides the sinks' noise down. The schematic gives 39.32 uV and the extraction 39.26 uV at tt.
+divides the sinks' noise down. The schematic gives 39.31 uV and the extraction 39.26 uV at tt.
 
 Attempts left out, each run on the schematic (signoff sim at the named corner):
 
@@ -506,6 +514,8 @@ Attempts left out, each run on the schematic (signoff sim at the named corner):
 | X1's tail at 6 uA, caps at 26 um | noise 38.72 uV | X1 fell to 43.1 degrees at ff_hot |
 | X2's tail at 3 uA | noise 39.40 uV | X2 fell to 44.1 degrees at ff_hot |
 | X2's cap to f2 and its twin at 34 um | X2 47.87 degrees at ss_cold on the extraction | stretch phase_wide at ss_hot fell from -113.65 to -115.79 degrees; at 32 um it reads -111.40 |
+| X2's class-AB devices at L=2 | rx2 6,339 Ohm at ss_cold | at ff_hot the real part of X2's output impedance at 1 kHz turned negative (-321 Ohm), the impact ionization that the buffer's comment warns of |
+| X2's class-AB devices and folding current at kab=4 | rx2 6,980 Ohm at ss_cold | the 300 uA pulses of the recover bench left X2 in its limit cycle at ss_cold and ss_hot (288 and 314 mV) |
 
 **Planes under larger MIMs.** With W2's caps at 24 um and X2's cap to f2 at 32 um, the MIMs,
 which hang from U2's top edge, came 2 to 3 um further down over the input pairs. The vss plane
