@@ -84,6 +84,8 @@ def step(spec, label):
 
 
 def noise_density(spec, label):
+    """From the schematic's noise run, where the specification holds the row and the groups
+    keep their instance names (an extraction renumbers the devices)."""
     freq, vectors = read(spec / "noise" / "tt" / "noise.txt", ["onoise_spectrum"])
     groups = group_densities(vectors)
     largest = sorted(groups, key=lambda group: -noise.integrate(freq, groups[group], 10, 200e3))[:5]
@@ -93,7 +95,7 @@ def noise_density(spec, label):
     axis.loglog(freq[keep], vectors["onoise_spectrum"][keep] * 1e9, color="black", label="total", linewidth=1.5)
     for group in largest:
         axis.loglog(freq[keep], groups[group][keep] * 1e9, label=group, linewidth=1)
-    finish(axis, "output noise (nV/rtHz)", "Plate noise at tt, noiseless reference, with its largest groups")
+    finish(axis, "output noise (nV/rtHz)", "Plate noise at tt on the schematic, noiseless reference, largest groups")
     save(figure, "noise.png", label)
 
 
@@ -123,11 +125,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="a sign-off run folder, such as build/signoff/ganocap")
     parser.add_argument("label", help="the run, as the plots name it")
+    parser.add_argument("--noise-run", type=Path,
+                        help="the run of signoff/ganocap_schematic.toml for the noise plot (default: beside run)")
     arguments = parser.parse_args()
     spec = arguments.run / "spec"
+    noise_run = arguments.noise_run or arguments.run.parent / "ganocap_schematic"
     impedance(spec, arguments.label)
     step(spec, arguments.label)
-    noise_density(spec, arguments.label)
+    noise_density(noise_run / "spec", arguments.label.replace("ganocap.toml", "ganocap_schematic.toml"))
     supply_rejection(spec, arguments.label)
     model_against_transistors(spec, arguments.label)
 

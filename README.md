@@ -33,43 +33,47 @@ lifts c off 0 V and a clamp that pulls it down from near vdd.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/ganocap.toml` of CI on commit 2667d23,
-which simulates each bench through the multiplier on one flat Magic extraction of the drawn
-whole (capacitance only: the four blocks, the wires between them and C1 over U2's resistor
-array), at the corners of the specification (tt, ss at 3.0 V and -40 C and 85 C, and ff at
-3.6 V and 85 C) and both reference ends where the row asks for them. The DC error comes from
-the CI run of commit e859e18, after the dc bench was changed to read a settled transient. The
-model rows compare the Verilog-A model, fitted from block runs at each corner, with the
-transistors. The sign-off itself is `signoff run` in CI, whose last line per configuration is
-the verdict.
+Every figure below comes from CI on commit c9d087b: `signoff run signoff/ganocap.toml`, which
+simulates each bench through the multiplier on one flat Magic extraction of the drawn whole
+(capacitance only: the four blocks, the wires between them and C1 over U2's resistor array), at
+the corners of the specification (tt, ss at 3.0 V and -40 C and 85 C, and ff at 3.6 V and
+85 C) and both reference ends where the row asks for them. The noise row, which the
+specification sets on the schematic, comes from `signoff run signoff/ganocap_schematic.toml`
+in the same run, with exactly 10 uA into ibias. The model rows compare the Verilog-A model,
+fitted from block runs at each corner, with the transistors. The sign-off itself is `signoff
+run` in CI, whose last line per configuration is the verdict.
 
 | row | limit | worst over the corners | where | status |
 |---|---|---|---|---|
-| K_eff at 10 kHz | 46 to 54 | 51.02 to 51.31 | ff_hot 1.5 V | met |
-| K_eff, 30 mismatch samples at tt | 46 to 54 | 49.03 to 51.72 | tt | met |
-| phase, 2 to 100 kHz | -96 to -84 deg | -91.39 to -90.00 deg | ff_hot 1.5 V | met |
-| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -113.9 deg | ss_hot 1.5 V | not met |
-| noise, 10 Hz to 200 kHz | at most 40 uV | 39.96 uV | tt | met |
-| spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 354.5 nV/rtHz | tt | not met |
-| DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | -11.20 to 12.58 mV | ss_cold, 1.5 V | met |
-| settling of the 1.2 to 1.5 V step to 0.1% | at most 250 us | 180.0 us | ss_hot | met |
-| overshoot of that step | at most 2% | 0.0000002% | ss_hot | met |
-| k_tran, capacitive charge over C1 | 46 to 54 | 43.24 | tt | not met |
-| power at 3.3 V | at most 250 uW | 157.9 uW | tt | met |
-| least phase margin of every loop | at least 45 deg | 46.56 deg (W2) | ff_hot | met |
-| least phase margin, 30 mismatch samples at tt and ss_cold | at least 45 deg | 46.16 deg | ss_cold | met |
-| start-up from a 10 us or 1 ms ramp | at most 500 us | 172.5 us | ss_hot | met |
-| supply rejection at 1 kHz | at least 60 dB | 59.80 dB | ss_hot, 1.5 V | not met |
-| supply rejection at 10 kHz | at least 40 dB | 43.11 dB | ss_hot, 1.5 V | met |
-| model filter corner, Gp and plate noise against the transistors | | no model at ss_cold and ss_hot | | not met |
+| K_eff at 10 kHz, Ceq over C1 at the same corner | 46 to 54 | 51.12 to 51.46 | ss_cold 1.2 V, ff_hot 1.5 V | met |
+| K_eff, 30 mismatch samples at tt | 46 to 54 | 50.34 to 52.90 | tt | met |
+| phase, 2 to 100 kHz | -96 to -84 deg | -91.47 to -89.97 deg | ff_hot 1.5 V | met |
+| phase, 2 to 200 kHz (stretch) | -96 to -84 deg | -109.70 deg | ss_hot 1.5 V | not met |
+| noise, 10 Hz to 200 kHz, schematic | at most 40 uV | 39.31 uV | tt | met |
+| spot noise at 1 kHz (stretch) | at most 150 nV/rtHz | 354.4 nV/rtHz | tt | not met |
+| DC error, mean +/- 3 sigma of 30 samples | +/-20 mV | -15.95 to 14.65 mV | ss_cold, 1.5 V | met |
+| settling of the 1.2 to 1.5 V step to 0.1% | at most 250 us | 180.4 us | ss_hot | met |
+| overshoot of that step | at most 2% | 0.0000003% | ss_hot | met |
+| k_tran, capacitive charge over C1 | 46 to 54 | 51.08 to 51.41 | ss_cold, ff_hot | met |
+| power at 3.3 V | at most 250 uW | 158.0 uW | tt | met |
+| least phase margin of every loop, broken with its load in place | at least 45 deg | 47.38 deg (X2) | ss_cold | met |
+| least phase margin, 30 mismatch samples at tt and ss_cold | at least 45 deg | 46.47 deg | ss_cold | met |
+| start-up from a 10 us or 1 ms ramp | at most 500 us | 174.5 us | ss_hot | met |
+| supply rejection at 1 kHz | at least 60 dB | 61.88 dB | ss_hot, 1.5 V | met |
+| supply rejection at 10 kHz | at least 40 dB | 44.38 dB | ss_hot, 1.5 V | met |
+| model's filter corner against the transistors' | within 5% | +0.11 to +0.17% | ff_hot | met |
+| model's Gp | at most 150 nS | 0.27 nS | ff_hot | met |
+| model's plate noise against the transistors' | within 5% | +0.41 to +0.77% | ff_hot | met |
 
-What is not met has a row in `signoff/pending` with its reason. The k_tran row fails at tt
-only, where Newton misses the operating point at 1.2 V on the whole extraction and the step
-bench starts from ngspice's transient fallback before the plate has settled. The supply
-rejection at 1 kHz lost about 1 dB to the wires between the blocks and the larger Miller caps,
-and the model's noise fit no longer fits the noise on c as white plus flicker at ss_cold and
-ss_hot. X2's Miller caps and their twins went from 26 to 29 um, because U2's drawn gp and gn
-took X2's margin below 45 degrees (doc/failures.md, Drawn U2).
+K_eff divides Ceq by the kit's C1 at the same corner. Ceq itself follows the MIM capacitor's
+corner: the model fit measures 18.3 pF on c at ff_hot and 22.9 pF at ss_hot, so Ceq runs from
+about 0.92 to 1.15 nF. The noise row on the extraction reads 39.26 uV in the same run. Each
+loop is broken at its feedback gate with a series voltage and a shunt current injection
+(Middlebrook's double injection), so the driving output carries the gate and its wiring; the
+least margin of each loop is X1 51.53, X2 47.38, W2 49.09 and the filter loop 89.82 degrees.
+
+What is not met has a row in `signoff/pending` with its reason: the two stretch rows above,
+the Z2 mirror's noise and offset budget lines, and the footprint goal.
 
 At 200 samples, `signoff sim signoff/ganocap.toml dc --corner tt --samples 200` (what `make
 dc200` runs) gave these figures on commit 6e1f900, with U2 still a schematic. It has not been
@@ -83,27 +87,20 @@ repeated on the whole extraction.
 The largest shares of the sigma are the Z2 copy offset (K times 2.7 nA through the 20 kOhm
 source, about 2.7 mV), the Z1 copy offset and the difference of the W2 and X2 offsets.
 
-On commit 6e1f900 the plate impedance turned inductive between 212 kHz (ss_hot) and 265 kHz
-(ss_cold). On the whole extraction the phase at ss_hot, 1.5 V, reaches -113.9 degrees below
-200 kHz (the stretch row above), so the turn has moved lower there. Drawing U1 moved that turn down
-(284 to 260 kHz at tt) and took about 3 degrees off X1's margin (62.2 to 59.1 degrees at tt),
-in `ac` and `stab` runs at tt with U1 as its schematic and as its extraction before the margin
-change, because its extracted nets carry more capacitance than the estimates did (85 fF on
-X1's folding node, 71 fF on x, 103 fF on the tail).
+The plate impedance turns inductive between 220 kHz (ss_hot) and 295 kHz (ss_cold), where
+X1's output impedance takes over from Ceq (the `ac` bench's f_inductive_khz). The phase falls
+steeply ahead of that turn, which is why the phase to 200 kHz misses its stretch row at ss_hot.
 
 The project's own rows hold the start-up cases, the large-signal recovery and the blocks to
-their budgets. In the CI run of commit 2667d23, after every start-up run (in 10 mismatch
-samples at ss_cold too) the plate ends within 9 mV of the reference with c on the plate, and a
-10 mV step then shows K from 49.3 to 53.0. After 200 ns current pulses of 300 uA into w2 and q
-and 30 uA into x2, w2 and x2 are back within 0.69 mV of c 25 us later at every corner, and at
-the crossing of slow devices with low resistance at 85 C (signoff/ganocap_crossing.toml).
-Every X, W and Z device keeps at least 371 mV of Vds - Vdsat over the reference range at
-ss_cold (signoff/ganocap_schematic.toml in the CI run of commit e859e18, which reads inside
-the schematic devices). The Z2 mirror's gain lies within 0.03%
-of 1, but its noise (0.25 to 0.32 pA/rtHz at 1 kHz against 0.2) and its offset (3.9 nA sigma
-at tt against 2 nA) miss their budget lines. The corners were crossed once outside CI, on an
-earlier design (doc/crossings.md). `signoff/pending` lists every row and part that is not met
-or not built, with its reason.
+their budgets. After every start-up run (in 10 mismatch samples at ss_cold too) the plate ends
+within 12.7 mV of the reference with c on the plate, and a 10 mV step then shows K from 49.93
+to 52.77. After 200 ns current pulses of 300 uA into w2 and q and 30 uA into x2, w2 and x2 are
+back within 0.60 mV of c 25 us later at every corner. Every X, W and Z device keeps at least
+370 mV of Vds - Vdsat over the reference range at ss_cold (signoff/ganocap_schematic.toml, which
+reads inside the schematic devices). The Z2 mirror's gain lies within 0.03% of 1,
+but its noise (0.25 to 0.32 pA/rtHz at 1 kHz against 0.2) and its offset (3.56 nA sigma at tt
+against 2 nA) miss their budget lines. The corners were crossed once outside CI, on an earlier
+design (doc/crossings.md).
 
 The Verilog-A model (model/ganocap.va) is a capacitor K_eff C1 in series with Rnet, with Gp
 across the capacitor, a noise current across it (the noise on c, which the filter low-passes)
@@ -111,27 +108,24 @@ and a noise voltage in series with the plate (X1's own noise, which it does not)
 bench fits each parameter from block runs at the same corner (the core's ratio, both Z mirror
 gains, X1's output resistance, the delays of the chain, the conductance and noise on c, and
 X1's noise at the plate with c held) and then runs the 20 kOhm, 2 pF filter with the
-transistors and with the model. On the whole extraction the fit stops at ss_cold and ss_hot,
-where the noise on c is no longer white plus flicker within the bench's tolerance (off by
-32%), so the model rows are open there. doc/datasheet.md explains how to use the model; its
-curves and model figures come from commit 6e1f900.
+transistors and with the model, at every corner. doc/datasheet.md explains how to use the
+model.
 
 | drawn block | area | size | configuration |
 |---|---|---|---|
-| gcm_core (doc/gcm_core_layout.png) | 16,602 um2 | 163 um by 102 um | signoff/gcm_core.toml: R2/R1 of the extracted array |
+| gcm_core (doc/gcm_core_layout.png) | 16,908 um2 | 166 um by 102 um | signoff/gcm_core.toml: R2/R1 of the extracted array |
 | cfoa_node (doc/cfoa_node_layout.png) | 12,007 um2 | 167 um by 72 um | signoff/cfoa_node.toml: Z1 copy error |
-| cfoa_cap (doc/cfoa_cap_layout.png) | 35,519 um2 | 313 um by 113 um | signoff/cfoa_cap.toml: Z2 copy gain |
+| cfoa_cap (doc/cfoa_cap_layout.png) | 35,905 um2 | 312 um by 115 um | signoff/cfoa_cap.toml: Z2 copy gain |
 | gcm_bias (doc/gcm_bias_layout.png) | 4,571 um2 | 256 um by 18 um | signoff/gcm_bias.toml: least sink current |
-| ganocap, the whole (doc/ganocap_layout.png) | 83,800 um2 | 380 um by 221 um | signoff/ganocap_top.toml: K_eff at 10 kHz 51.02 to 51.31 at tt, ss_cold and ff_hot, and the area goal (missed) |
+| ganocap, the whole (doc/ganocap_layout.png) | 84,816 um2 | 381 um by 222 um | signoff/ganocap_top.toml: K_eff at 10 kHz 51.12 to 51.46 at tt, ss_cold and ff_hot, and the area goal (missed) |
 
 Each leaf passes Magic's and KLayout's DRC and netgen's LVS in its own configuration, which
 also extracts it and runs one row on that block alone at tt, ss_cold and ff_hot. The whole
-passes DRC, and its LVS stops on one device of the bias block's sink row that signoff finds
-joined to its net only through the substrate (open in signoff/pending); ganocap_open, which
-every bench simulates, is matched by the extraction of each run. In the whole, C1
-sits over U2's resistor array, the bias block lies between U2 and the core below and U1 above,
-and the wires between the blocks run on met3 tracks and met4 drops. The whole misses its
-45,000 um2 footprint budget (doc/failures.md, Drawn top).
+passes DRC and LVS in signoff/ganocap_top.toml, and ganocap_open, which every bench simulates,
+is matched by the extraction of each run. In the whole, C1 sits over U2's resistor array, the
+bias block lies between U2 and the core below and U1 above, and the wires between the blocks
+run on met3 tracks and met4 drops. The whole misses its 45,000 um2 footprint budget
+(doc/failures.md, Drawn top). The areas come from the same CI run.
 
 ## Pins
 
@@ -193,6 +187,6 @@ from the run folders of a sign-off run (matplotlib 3.11.2, which the target inst
 | meas/ | measurement code that the benches run after ngspice (phase, noise, step, loop margin), and the model fit |
 | model/ | the Verilog-A model of the plate |
 | tests/ | pytest tests of the measurement code, with generated inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the configurations (ganocap; gcm_core, cfoa_node, cfoa_cap and gcm_bias for the drawn blocks alone; ganocap_top for the drawn macro; ganocap_crossing for the one corner crossing kept as a row; ganocap_schematic for the rows that read inside a device; blocks.corners.toml, the three corners that the drawn blocks' configurations include), the locked limits of the specification and the pending list |
+| signoff/ | the configurations (ganocap; gcm_core, cfoa_node, cfoa_cap and gcm_bias for the drawn blocks alone; ganocap_top for the drawn macro; ganocap_crossing for the one corner crossing kept as a row; ganocap_schematic for the noise row on the schematic and the rows that read inside a device; blocks.corners.toml, the three corners that the drawn blocks' configurations include), the locked limits of the specification and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
 | doc/ | the datasheet and its plots (with their generator), the design review table, the record of design failures and the crossings |

@@ -58,80 +58,75 @@ leak at most 0.15 pA into c.
 
 ## Performance
 
-The drawn whole was signed off by CI on commit 2667d23, with every bench through the
-multiplier on one flat extraction of the whole. It meets K_eff (51.02 to 51.31), the phase to
-100 kHz (-91.39 to -90.00 degrees), the noise (39.96 uV at tt), the settling (180.0 us), the
-power (157.9 uW), the least loop margin (46.56 degrees, and 46.16 degrees over 30 mismatch
-samples), the start-up and the supply rejection at 10 kHz (43.11 dB). What it misses is listed
-under What is not met. The table below comes from the earlier design, with U2 still a
-schematic and the Miller caps and twins at 26 um.
-
-
-Every figure comes from `signoff sim signoff/ganocap.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_hot` runs of every bench on the design of commit 6e1f900 (noise and power
-at tt), over the four corners of the specification (tt; ss at 3.0 V and -40 C and 85 C; ff at
-3.6 V and 85 C) and both reference ends where the row asks for them. Typical is tt.
+Every figure comes from CI on commit c9d087b (`signoff run signoff/ganocap.toml`), with every
+bench through the multiplier on one flat extraction of the drawn whole (capacitance only),
+over the four corners of the specification (tt; ss at 3.0 V and -40 C and 85 C; ff at 3.6 V
+and 85 C) and both reference ends where the row asks for them. Min and max are over the
+corners and reference ends, typical is tt. The output noise, which the specification sets on
+the schematic, comes from `signoff run signoff/ganocap_schematic.toml` in the same run.
 
 | parameter | condition | min | typical | max | limit | source |
 |---|---|---|---|---|---|---|
-| K_eff = Ceq/C1 | 10 kHz | 50.99 | 51.12 | 51.26 | 46 to 54 | extracted |
-| K_eff, 30 mismatch samples | 10 kHz, tt | 50.34 | | 53.24 | 46 to 54 | extracted |
-| impedance phase | 2 to 100 kHz | -90.37 deg | -89.99 to -89.73 deg | -89.56 deg | -96 to -84 deg | extracted |
-| impedance phase (stretch) | 2 to 200 kHz | -93.60 deg | -90.09 to -89.70 deg | -89.52 deg | -96 to -84 deg | extracted |
-| output noise | 10 Hz to 200 kHz, noiseless reference | | 39.75 uV | | at most 40 uV | extracted, .noise |
-| spot noise (stretch) | 1 kHz | | 356.8 nV/rtHz | | at most 150 nV/rtHz | extracted, .noise, not met |
-| DC error, mean - 3 sigma and mean + 3 sigma | 30 samples, before trim | -12.42 mV | -11.94 and 13.70 mV | 14.30 mV | within 20 mV | extracted |
-| settling of a 1.2 to 1.5 V step to 0.1% | 1 us edges | 115.2 us | 142.1 us | 180.0 us | at most 250 us | extracted |
-| overshoot of that step | | 0% | 0% | 0.0000002% | at most 2% | extracted |
-| capacitive charge of the step over C1 | | 50.93 | 51.05 | 51.21 | 46 to 54 | extracted |
-| power | 3.3 V, bias current included | | 157.8 uW | | at most 250 uW | extracted |
-| least phase margin of every loop | | 48.81 deg | 50.79 deg | 50.79 deg | at least 45 deg | extracted |
-| least phase margin, 30 mismatch samples | tt and ss_cold | 48.05 deg | | 51.74 deg | at least 45 deg | extracted |
-| start-up to 0.1% | 10 us and 1 ms supply ramps | 114.6 us | 135.3 us | 173.5 us | at most 500 us | extracted |
-| supply rejection | 1 kHz | 60.76 dB | 62.67 dB | 63.37 dB | at least 60 dB | extracted |
-| supply rejection | 10 kHz | 44.28 dB | 45.53 dB | 45.58 dB | at least 40 dB | extracted |
-| model's -3 dB filter corner against the transistors' | 20 kOhm, 2 pF | +0.10% | +0.10% | +0.16% | within 5% | model |
-| model's Gp | | 0.101 nS | 0.140 nS | 0.201 nS | at most 150 nS | model |
-| model's plate noise against the transistors' | 20 kOhm, 2 pF, 10 Hz to 200 kHz | +0.26% | +0.42% | +0.46% | within 5% | model |
+| K_eff = Ceq/C1 | 10 kHz, C1 at the same corner | 51.12 | 51.28 | 51.46 | 46 to 54 | extracted |
+| K_eff, 30 mismatch samples | 10 kHz, C1 at the same corner, tt | 50.34 | | 52.90 | 46 to 54 | extracted |
+| impedance phase | 2 to 100 kHz | -91.47 deg | -90.81 to -90.01 deg | -89.97 deg | -96 to -84 deg | extracted |
+| impedance phase (stretch) | 2 to 200 kHz | -109.70 deg | -95.27 to -90.01 deg | -89.97 deg | -96 to -84 deg | extracted, not met |
+| output noise | 10 Hz to 200 kHz, noiseless reference, exactly 10 uA into ibias | | 39.31 uV | | at most 40 uV | schematic, .noise |
+| output noise | the same | | 39.26 uV | | | extracted, .noise |
+| spot noise (stretch) | 1 kHz | | 354.4 nV/rtHz | | at most 150 nV/rtHz | extracted, .noise, not met |
+| DC error, mean - 3 sigma and mean + 3 sigma | 30 samples, before trim | -15.95 mV | | 14.65 mV | within 20 mV | extracted |
+| settling of a 1.2 to 1.5 V step to 0.1% | 1 us edges | 115.6 us | 142.4 us | 180.4 us | at most 250 us | extracted |
+| overshoot of that step | | 0% | 0% | 0.0000003% | at most 2% | extracted |
+| capacitive charge of the step over C1 | | 51.08 | 51.23 | 51.41 | 46 to 54 | extracted |
+| power | 3.3 V, bias current included | | 158.0 uW | | at most 250 uW | extracted |
+| least phase margin of every loop | each loop broken with its load in place | 47.38 deg | 51.46 deg | 51.88 deg | at least 45 deg | extracted |
+| least phase margin, 30 mismatch samples | tt and ss_cold | 46.47 deg | | 52.34 deg | at least 45 deg | extracted |
+| start-up to 0.1% | 10 us and 1 ms supply ramps | 115.5 us | 135.5 us | 174.5 us | at most 500 us | extracted |
+| supply rejection | 1 kHz | 61.88 dB | 64.11 to 64.17 dB | 65.21 dB | at least 60 dB | extracted |
+| supply rejection | 10 kHz | 44.38 dB | 46.15 to 46.21 dB | 46.49 dB | at least 40 dB | extracted |
+| model's -3 dB filter corner against the transistors' | 20 kOhm, 2 pF | +0.11% | +0.11% | +0.17% | within 5% | model |
+| model's Gp | | 0.103 nS | 0.143 nS | 0.272 nS | at most 150 nS | model |
+| model's plate noise against the transistors' | 20 kOhm, 2 pF, 10 Hz to 200 kHz | +0.41% | +0.62% | +0.77% | within 5% | model |
 
-In that table "extracted" marks a figure taken with the passive core, U1 and the bias block
-drawn and extracted (capacitance only) and U2 as its schematic with junction areas and
-estimated wire loads, and "model" one from the Verilog-A model.
+"Extracted" marks a figure taken on the extraction of the drawn whole, "schematic" one taken
+with every block as its schematic, and "model" one from the Verilog-A model. K_eff divides Ceq
+by the kit's C1 at the same corner. Ceq itself follows the MIM capacitor's corner: the model
+fit below measures 18.3 pF on c at ff_hot and 22.9 pF at ss_hot, so Ceq runs from about 0.92
+to 1.15 nF. The least margin of each loop at its worst corner is X1 51.53 degrees (ff_hot), X2
+47.38 (ss_cold), W2 49.09 (ff_hot) and the filter loop 89.82 (ff_hot).
 
-The DC error holds at 200 samples as well: `signoff sim signoff/ganocap.toml dc --corner tt
---samples 200` on commit 6e1f900 gives a mean of 0.32 mV and a sigma of 4.79 mV at 1.2 V, and
-0.32 mV and 4.81 mV at 1.5 V, so mean minus and plus three sigma lie within 14.8 mV. That error
-is a gain error of the reference filter in practice, and the ADC's gain calibration removes it.
+The DC error has held at 200 samples as well: `signoff sim signoff/ganocap.toml dc --corner tt
+--samples 200` on commit 6e1f900, with U2 still a schematic, gave a mean of 0.32 mV and a sigma
+of 4.79 mV at 1.2 V, and 0.32 mV and 4.81 mV at 1.5 V, so mean minus and plus three sigma lay
+within 14.8 mV. It has not been repeated on the drawn whole. That error is a gain error of the
+reference filter in practice, and the ADC's gain calibration removes it.
 
 ganocap is a capacitor from DC up to the frequency where its impedance turns inductive. That
-happens between 212 kHz (ss_hot) and 265 kHz (ss_cold), where X1's output impedance takes over
-from 1 nF and the plate shows a series resonance (the `ac` bench's f_inductive_khz in the runs
-above, and the impedance plot). Up to 100 kHz the phase stays within 0.5 degrees of -90, and
-the filter's corner lies at 6.1 kHz (ss_hot) to 9.6 kHz (ff_hot) with the 20 kOhm and 2 pF
-around it (model bench, transistors).
-
-Drawing the core raised K_eff by 0.8 to 1.0% against the schematic, mostly through the wiring
-capacitance that the extraction puts on c, and moved the phase at 100 kHz by +0.02 to +0.03
-degrees (`signoff sim signoff/ganocap.toml ac` with and without `--schematic`, commit
-9c9077d). Drawing U1 took about 3 degrees off X1's margin and moved the inductive turn at tt
-from 284 to 260 kHz.
+happens between 220 kHz (ss_hot) and 295 kHz (ss_cold), where X1's output impedance takes over
+from Ceq and the plate shows a series resonance (the `ac` bench's f_inductive_khz in the run
+above, and the impedance plot). Up to 100 kHz the phase departs from -90 degrees by at most
+0.81 degrees at tt and 1.47 degrees over the four corners, and the filter's corner lies at
+6.1 kHz (ss_hot) to 9.5 kHz (ff_hot) with the 20 kOhm and 2 pF around it (model bench,
+transistors).
 
 | drawn block | area | size |
 |---|---|---|
-| gcm_core, the passive core | 16,602 um2 | 163 um by 102 um |
+| gcm_core, the passive core | 16,908 um2 | 166 um by 102 um |
 | cfoa_node, U1 | 12,007 um2 | 167 um by 72 um |
-| cfoa_cap, U2 | 35,519 um2 | 313 um by 113 um |
+| cfoa_cap, U2 | 35,905 um2 | 312 um by 115 um |
 | gcm_bias, the bias block | 4,571 um2 | 256 um by 18 um |
-| ganocap, the whole | 83,800 um2 | 380 um by 221 um |
+| ganocap, the whole | 84,816 um2 | 381 um by 222 um |
 
 The areas come from `signoff run` of each block's own configuration and of
-signoff/ganocap_top.toml. C1 sits over U2's resistor array, and the whole still misses the
-45,000 um2 footprint budget (see What is not met).
+signoff/ganocap_top.toml in the same CI run. Each block and the whole pass DRC and LVS there.
+C1 sits over U2's resistor array, and the whole still misses the 45,000 um2 footprint budget
+(see What is not met).
 
 ## Curves
 
-The curves come from the run folders of the `signoff sim` runs above (`make plots` with
-PLOT_RUN set to a folder that holds them), and each plot names its run.
+The curves come from the run folders of the CI run above (`make plots` with PLOT_RUN set to
+its build/signoff/ganocap folder; the noise plot reads the ganocap_schematic folder beside it,
+where the devices keep their names), and each plot names its run.
 
 ![Plate impedance at every corner against an ideal 1 nF](impedance.png)
 
@@ -171,8 +166,8 @@ For a system simulation, the Verilog-A model stands for the whole capacitor. Bui
 `make model` (OpenVAF) and load the OSDI file in your own ngspice deck. The card below holds
 the fit at tt:
 
-    .model cap1n ganocap k_eff=49.98 c1=20.50p rnet=-17.39 gp=0.143n in_white=14.5p in_flicker=298p
-    + in_rise=1.33e-16 vn_white=39.9n vn_flicker=1.38u
+    .model cap1n ganocap k_eff=49.98 c1=20.55p rnet=-17.77 gp=0.143n in_white=14.5p in_flicker=298p
+    + in_rise=1.40e-16 vn_white=35.3n vn_flicker=1.30u
     ncap plate 0 cap1n
     .control
     pre_osdi build/model/ganocap.osdi
@@ -193,36 +188,37 @@ densities are given as amplitudes (A/rtHz or V/rtHz), so a term's power is the s
 | voltage in series with the plate | white | vn_white^2 | the plate with c held and no plate current | 10 Hz to 200 kHz |
 | voltage in series with the plate | flicker | vn_flicker^2 / f | the same | the same |
 
-The rising term is X2's voltage noise driving its own 3.4 pF of Miller caps. Z2 copies that
+The rising term is X2's voltage noise driving its own 3.7 pF of Miller caps. Z2 copies that
 current into C1, and the twins take back only the part that follows c, so above about 30 kHz
 the noise on c grows with f. At the plate the term is flat above the filter corner at
-in_rise/(2 pi Ceq), about 21 nV/rtHz at tt, or some 9 uV over the noise band. The model
+in_rise/(2 pi Ceq), about 22 nV/rtHz at tt, or some 10 uV over the noise band. The model
 carries it as a flicker_noise source with exponent -2, which is a noise source only and adds
 no capacitance. A noise voltage behind a capacitor would give the same density, but it would
-put about K times 3.4 pF (17% of Ceq) across Ceq and move the filter corner. The tests in
+put about K times 3.7 pF (18% of Ceq) across Ceq and move the filter corner. The tests in
 tests/test_fit.py compile the model and check both: the noise current follows the three terms,
 and the impedance and filter corner are those of the same model without in_rise.
 
 The `model` bench fits every parameter anew at each corner from block runs and writes them to
 `ganocap_fit.spice` in its run folder. Each noise fit weighs every point by its own density and
 stops if it misses any point of its band by more than 30%. In the run below the fit of the
-current misses by 7.7 to 8.1% over the four corners, worst at 10 Hz, the low edge of its band.
-On the same spectra white plus flicker alone misses by 18 to 32% from 10 Hz to 100 kHz. The
+current misses by 7.6 to 8.1% over the four corners, worst at 10 Hz, the low edge of its band.
+On the same spectra white plus flicker alone misses by 20 to 34% from 10 Hz to 100 kHz. The
 filter with the
 transistors starts from Newton's operating point or, where Newton fails, from a 1 ms
 transient, and the bench prints how far the plate still moves in the next 100 us
 (filter_drift_mv, 0 mV at every corner below).
 
-The figures below come from `signoff sim signoff/ganocap.toml model --corner
-tt,ss_cold,ss_hot,ff_hot` on commit ca041e8, with every block drawn and the filter on the
-whole extraction. The in_rise column gives that term's density at 100 kHz.
+The figures below come from the `model` runs of the same CI run of commit c9d087b, with every
+block drawn and the filter on the whole extraction; the fit misfits and the density errors
+were computed from the spectra those runs wrote. The in_rise column gives that term's density
+at 100 kHz.
 
 | corner | k_eff | c1 (pF) | rnet (Ohm) | gp (nS) | in_white (pA/rtHz) | in_flicker at 1 Hz (pA/rtHz) | in_rise at 100 kHz (pA/rtHz) | vn_white (nV/rtHz) | vn_flicker at 1 Hz (nV/rtHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 49.98 | 20.50 | -17.39 | 0.143 | 14.46 | 298.4 | 13.27 | 39.90 | 1380 |
-| ss_cold | 49.98 | 22.84 | -12.39 | 0.104 | 12.42 | 263.6 | 14.26 | 34.05 | 1323 |
-| ss_hot | 49.97 | 22.87 | -15.82 | 0.161 | 14.67 | 279.7 | 17.14 | 45.85 | 1442 |
-| ff_hot | 49.96 | 18.27 | -34.06 | 0.272 | 16.35 | 332.7 | 12.48 | 44.89 | 1429 |
+| tt | 49.98 | 20.55 | -17.77 | 0.143 | 14.47 | 298.4 | 13.95 | 35.30 | 1296 |
+| ss_cold | 49.98 | 22.88 | -7.11 | 0.103 | 12.42 | 263.7 | 14.66 | 28.37 | 1168 |
+| ss_hot | 49.97 | 22.92 | -20.13 | 0.161 | 14.68 | 279.7 | 18.04 | 42.52 | 1427 |
+| ff_hot | 49.96 | 18.32 | -36.75 | 0.272 | 16.36 | 332.7 | 13.31 | 41.47 | 1411 |
 
 The model's c1 is the capacitance measured on c, not the kit's C1, so k_eff c1 is the
 capacitance that the plate shows. The same bench then runs the 20 kOhm, 2 pF filter with the
@@ -232,25 +228,26 @@ transistors within 5%, and model_gp holds gp to 150 nS.
 
 | corner | corner, transistors (kHz) | corner error | noise, transistors (uV) | noise, model (uV) | noise error |
 |---|---|---|---|---|---|
-| tt | 7.763 | +0.11% | 39.95 | 40.21 | +0.65% |
-| ss_cold | 6.505 | +0.12% | 34.69 | 34.86 | +0.49% |
-| ss_hot | 6.122 | +0.12% | 42.47 | 42.71 | +0.57% |
-| ff_hot | 9.568 | +0.17% | 44.55 | 44.89 | +0.76% |
+| tt | 7.744 | +0.11% | 39.23 | 39.47 | +0.62% |
+| ss_cold | 6.490 | +0.11% | 33.77 | 33.90 | +0.41% |
+| ss_hot | 6.110 | +0.12% | 41.93 | 42.18 | +0.59% |
+| ff_hot | 9.543 | +0.17% | 44.05 | 44.39 | +0.77% |
 
 Before the noise voltage was added, the same filter deck read 37.56 uV at tt against 41.28 uV
 from the transistors (commit 3b332be, before the margin change), 9% low, so a simulation with
 the noise current alone passed the 40 uV noise limit that the transistors then missed.
-The noise voltage adds about 17.5 uV at tt. Within the band the model's density lies within
-8.1% of the transistors' at every corner and frequency in the run above (worst at 10 Hz, where
-it reads high).
+The noise voltage adds about 15.5 uV at tt (its fitted density through the filter's high-pass
+from 10 Hz to 200 kHz, computed from the card above). Within the band the model's density lies
+within 8.1% of the transistors' at every corner and frequency in the run above (worst at 10 Hz,
+where it reads high).
 
-The part stops being a capacitor near 210 kHz, where the transistors' plate impedance turns
-inductive (between 212 kHz at ss_hot and 265 kHz at ss_cold in the `ac` runs of commit
-6e1f900). A capacitor with a series resistor cannot show that, so the model stays capacitive
+The part stops being a capacitor near 220 kHz, where the transistors' plate impedance turns
+inductive (between 220 kHz at ss_hot and 295 kHz at ss_cold in the `ac` runs of the same CI
+run). A capacitor with a series resistor cannot show that, so the model stays capacitive
 above it (model plot). Above that frequency only the 2 pF on the plate holds
 charge, so ganocap must sit behind a buffer and is no decoupling capacitor for a switched load.
-The model's plate noise also reads low above 200 kHz, where X1's series noise rises (7 to 12%
-low at 500 kHz and 25 to 34% low at 1 MHz in the run above).
+The model's plate noise also reads low above 200 kHz, where X1's series noise rises (5 to 10%
+low at 500 kHz and 23 to 33% low at 1 MHz in the run above).
 
 ## Changes from the published multiplier
 
@@ -268,19 +265,13 @@ their reasons.
 
 ## What is not met
 
-These rows are not met on the drawn whole, with their figure from the CI run of commit 2667d23.
-`signoff/pending` keeps the same list with the reasons.
+These rows are not met on the drawn whole, with their figure from the same CI run of commit
+c9d087b. `signoff/pending` keeps the same list with the reasons.
 
 | row | figure | limit |
 |---|---|---|
-| supply rejection at 1 kHz | 59.80 dB at ss_hot, 1.5 V | at least 60 dB |
-| k_tran, capacitive charge over C1 | 43.24 at tt (the step bench starts from ngspice's transient fallback at 1.2 V) | 46 to 54 |
-| model filter corner, Gp and plate noise | no model at ss_cold and ss_hot (the noise fit misses by 32%) | within 5%, 150 nS |
-| footprint | 83,800 um2 | at most 45,000 um2 |
-| phase, 2 to 200 kHz (stretch) | -113.9 deg at ss_hot, 1.5 V | -96 to -84 deg |
-| spot noise at 1 kHz (stretch) | 354.5 nV/rtHz at tt | at most 150 nV/rtHz |
+| footprint | 84,816 um2 | at most 45,000 um2 |
+| phase, 2 to 200 kHz (stretch) | -109.70 deg at ss_hot, 1.5 V | -96 to -84 deg |
+| spot noise at 1 kHz (stretch) | 354.4 nV/rtHz at tt | at most 150 nV/rtHz |
 | Z2 output noise (block budget) | 0.25 to 0.32 pA/rtHz at 1 kHz | at most 0.2 pA/rtHz |
-| Z2 offset (block budget) | sigma 3.9 nA at tt | at most 2 nA |
-
-The LVS of the drawn whole also stops on one device of the bias block's sink row, which
-signoff finds joined to its net only through the substrate.
+| Z2 offset (block budget) | sigma 3.56 nA at tt | at most 2 nA |

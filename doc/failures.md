@@ -535,4 +535,6 @@ the order of the devices in the extraction, so the fixed mismatch seeds land on 
 The 30-sample DC error went from -12.2 to 13.2 mV at tt to -18.3 to 16.4 mV, and to -19.0 mV at
 ss_cold. X1's offset does not reach the plate at DC (no current flows through the source
 resistor there), and on the schematic the same seeds give 14.27 mV with the pair at W=80 L=2,
-W=160 L=1 or W=320 L=1, so the move is the new draw, not the pair.
+W=160 L=1 or W=320 L=1, so the move is the new draw, not the pair. The next redraw of U2 (X2's
+class-AB devices at L=2.5) drew the seeds again: -15.95 to 14.65 mV over the corners in CI of
+commit c9d087b.
