@@ -113,9 +113,12 @@ crossings: gds
 
 .PHONY: plots
 
-# datasheet plots from the run folders of a sign-off run; the label names that run
+# datasheet plots from the run folders of a sign-off run; the label names that run. The noise
+# plot reads the schematic's run, where the devices keep their names.
 PLOT_RUN ?= build/signoff/ganocap
+PLOT_NOISE_RUN ?= $(dir $(PLOT_RUN))ganocap_schematic
 PLOT_LABEL ?= signoff run signoff/ganocap.toml of commit $(shell git rev-parse --short HEAD)
+PLOT_NOISE_LABEL ?= signoff run signoff/ganocap_schematic.toml of commit $(shell git rev-parse --short HEAD)
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib==3.11.2
-	$(PYTHON) doc/plots.py $(PLOT_RUN) "$(PLOT_LABEL)"
+	$(PYTHON) doc/plots.py $(PLOT_RUN) "$(PLOT_LABEL)" $(PLOT_NOISE_RUN) "$(PLOT_NOISE_LABEL)"

@@ -125,14 +125,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="a sign-off run folder, such as build/signoff/ganocap")
     parser.add_argument("label", help="the run, as the plots name it")
-    parser.add_argument("--noise-run", type=Path,
-                        help="the run of signoff/ganocap_schematic.toml for the noise plot (default: beside run)")
+    parser.add_argument("noise_run", type=Path, help="the run of signoff/ganocap_schematic.toml for the noise plot")
+    parser.add_argument("noise_label", help="that run, as the noise plot names it")
     arguments = parser.parse_args()
     spec = arguments.run / "spec"
-    noise_run = arguments.noise_run or arguments.run.parent / "ganocap_schematic"
     impedance(spec, arguments.label)
     step(spec, arguments.label)
-    noise_density(noise_run / "spec", arguments.label.replace("ganocap.toml", "ganocap_schematic.toml"))
+    noise_density(arguments.noise_run / "spec", arguments.noise_label)
     supply_rejection(spec, arguments.label)
     model_against_transistors(spec, arguments.label)
 

@@ -317,16 +317,18 @@ lift = channel_top + 0.8 - p_near
 place(p_cell, p_risers, lift)
 
 
+def landing_top(low, high):
+    """Top of the highest landing of a met2 riser between low and high: each riser comes down
+    from its landing, so a vss plane there keeps 0.28 um above it."""
+    return max([0.0] + [y + 0.185 for _, x, y, metal, _ in risers if metal == 2 and low - 0.45 < x < high + 0.45])
+
+
 def floor(sides, plates):
-    """Lowest capm edge of a pair: under each bottom plate, the vss plane over a run of c's gates
-    must keep 0.28 um above the landing of every met2 riser that comes down through it."""
+    """Lowest capm edge of a pair: the vss plane over each run of c's gates under it reaches
+    PLATE_EDGE below capm and clears the landings there."""
     left, right = plates[0] - PLANE_MARGIN, plates[-1] + sides[-1] + 2 * MIM_MARGIN + PLANE_MARGIN
-    tops = [0.0]
-    for run in c_runs:
-        low, high = max(run.left, left) - PLANE_MARGIN, min(run.right, right) + PLANE_MARGIN
-        if low < high:
-            tops += [y + 0.185 for _, x, y, metal, _ in risers if metal == 2 and low - 0.45 < x < high + 0.45]
-    return max(tops) + 0.28 + PLATE_EDGE
+    spans = [(max(run.left, left) - PLANE_MARGIN, min(run.right, right) + PLANE_MARGIN) for run in c_runs]
+    return max([0.0] + [landing_top(low, high) for low, high in spans if low < high]) + 0.28 + PLATE_EDGE
 
 
 # the MIMs hang from the top edge, which rises where a MIM would reach down to those landings
@@ -362,9 +364,8 @@ for run, x in planes:
     if plane.empty():
         continue
     plane = plane.enlarged(PLANE_MARGIN, PLANE_MARGIN)
-    landings = [y_other + 0.185 for _, x_other, y_other, metal, _ in risers
-                if metal == 2 and plane.left - 0.45 < x_other < plane.right + 0.45 and y_other < plane.top]
-    plane.bottom = max([plane.bottom] + [landing + 0.28 for landing in landings])
+    plane.bottom = max(plane.bottom, landing_top(plane.left, plane.right) + 0.28)
+    assert plane.bottom < plane.top - 0.5, "a met2 riser comes down through a vss plane"
     rect("met2", plane.left, plane.bottom, plane.right, plane.top)
     risers.append((SHIELDS[0], x, plane.bottom + 0.2, 2, 2))
 

@@ -483,8 +483,9 @@ injection (Middlebrook's double injection, Tian's method), W2 read 43.19 degrees
 against 46.5 from the probe, and X2's least of 30 samples at ss_cold 44.90 degrees against
 46.2. W2's Miller caps (22 um) and X2's (29 um) had been sized against the probe. The fb
 gates of W=80 L=4 and W=40 L=8 input pairs load w2 and x2 near their crossings, and U2's
-drawn gp and gn (29.7 and 40.4 fF) take 4 degrees off X2 at ss_cold: with their wiring
-capacitance removed from the extraction, X2 read 49.9 against 45.8 degrees. Fix: W2's Miller
+drawn gp and gn (29.7 and 40.4 fF) take 4 degrees off X2 at ss_cold: the X2 loop of that
+stab run, rerun alone in ngspice with the extracted capacitors on gp and gn left out, read 49.9
+against 45.8 degrees. Fix: W2's Miller
 caps at 24 um, and X2's cap to f2 and its twin to vss at 32 um, the cap to pt and its twin to
 vdd staying at 29 um.
 
@@ -492,8 +493,9 @@ vdd staying at 29 um.
 greatest real part of X2's output impedance to 200 kHz) 10,249 Ohm at ss_cold against 10,000:
 that real part grows about as f squared over X2's unity-gain frequency times its second
 pole, and the cap lowered the first. The second pole sits on gp and gn, whose capacitance is
-mostly the channels of X2's class-AB devices (W=20 L=3); without their wiring capacitance
-the same bench read 9,102 Ohm. Fix: those devices at L=2.5. rx2 reads 8,816 Ohm at ss_cold,
+mostly the channels of X2's class-AB devices (W=20 L=3); the buffer deck of an ss_cold run
+with X2's f2 cap at 33 um, rerun in ngspice without the extracted wiring capacitors on gp and
+gn, read 9,102 Ohm against 10,450. Fix: those devices at L=2.5. rx2 reads 8,816 Ohm at ss_cold,
 W2 49.09 degrees at ff_hot, X2 47.38 degrees at ss_cold and 46.47 over 30 samples there
 (signoff sim of the buffer and stab benches).
 
@@ -509,8 +511,8 @@ Attempts left out, each run on the schematic (signoff sim at the named corner):
 | change | gain | why it was left out |
 |---|---|---|
 | X2's two Miller caps and twins at 31 um | X2 +1.1 degrees at ss_cold | psrr_1k fell 1.1 dB at ss_hot (to 59.3 dB) and noise rose 0.27 uV: the cap to pt carries vdd's ripple into x2 |
-| X1's tail at 6 uA, both Miller caps at 32 um | noise 38.97 uV | psrr_1k fell 1.0 dB at ss_hot, for the same reason on x1 |
-| X1's tail at 6 uA, caps 26 um to pt and 38 um to f2 | noise 38.97 uV, psrr kept | the folding sinks at W=32 are drawn as two fingers of L=20, and U1 grew from 12,007 to 17,201 um2 |
+| X1's tail at 6 uA, both Miller caps at 32 um | noise 39.04 uV, with X2's caps at 31 um and W2's at 24 um | psrr_1k fell 1.0 dB at ss_hot, for the same reason on x1 |
+| X1's tail at 6 uA, caps 26 um to pt and 38 um to f2 | noise 38.97 uV with X2's f2 cap at 34 um and W2's caps at 24 um; psrr kept | the folding sinks at W=32 are drawn as two fingers of L=20, and U1 grew from 12,007 to 17,201 um2 |
 | X1's tail at 6 uA, caps at 26 um | noise 38.72 uV | X1 fell to 43.1 degrees at ff_hot |
 | X2's tail at 3 uA | noise 39.40 uV | X2 fell to 44.1 degrees at ff_hot |
 | X2's cap to f2 and its twin at 34 um | X2 47.87 degrees at ss_cold on the extraction | stretch phase_wide at ss_hot fell from -113.65 to -115.79 degrees; at 32 um it reads -111.40 |
@@ -522,7 +524,8 @@ which hang from U2's top edge, came 2 to 3 um further down over the input pairs.
 under the first one then lay across a run of fb gate risers that land above the plane's top,
 which the plane's own check missed (it looked only for landings below the plane's top), and
 shorted vss to fbw and fbx. The top edge now rises until every MIM's plane clears the landing
-of every met2 riser under it, which puts U2 1.8 um taller. The two pairs no longer fit side by
+of every met2 riser under it, which puts U2 1.8 um taller, and the plane's check reads every
+riser in its span and stops the script if one still comes down through the plane. The two pairs no longer fit side by
 side over the middle wells, so W2's pair packs against X2's and reaches over W2's output well,
 clear of its gp and gn gates.
 
